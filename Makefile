@@ -1,0 +1,37 @@
+# lucentblock build, benches and checks
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := pixel line_sink reference bias ota caparray branch feedback phases
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+CONFIG := signoff/lucentblock.toml
+
+.PHONY: all netlists logic frame test check clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder in HOME, and a memory undo list when several run at once
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+logic: build/logic/lucentblock_logic.vvp
+
+build/logic/lucentblock_logic.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+frame: all
+	signoff sim $(CONFIG) frame --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,37 @@
+gain: low-range over high-range gain, DC lines through a source resistance
+
+.include benches/integrator_fixture.sp
+
+* timing: one slot of 375 ns is sample, transfer and hold; 1.5 us for the bias and vref to settle
+.param period=125n edge=0.3n start=1.5u slot={3*period}
+.param level_a={vdd-0.8} level_b={vdd-1.0}
+
+* slots 0 to 3 high range, the range changes inside the sample of slot 4, slots 4 to 6 low range
+vsample sample_src 0 pulse(0 {vdd} {start} {edge} {edge} {period-edge} {slot})
+vtransfer transfer_src 0 pulse(0 {vdd} {start+period} {edge} {edge} {2*period-edge} {slot})
+rsample sample_src sample 500
+rtransfer transfer_src transfer 500
+vrange range_src 0 pwl(0 {vdd} {start+4*slot+20n} {vdd} {start+4*slot+20n+edge} 0)
+rrange range_src range_q 500
+
+* lines step by 0.2 V during the hold of slots 1 and 5
+vline line_src 0 pwl(0 {level_a}
++ {start+1.9*slot} {level_a} {start+1.9*slot+10n} {level_b}
++ {start+2.9*slot} {level_b} {start+2.9*slot+10n} {level_a}
++ {start+5.9*slot} {level_a} {start+5.9*slot+10n} {level_b})
+
+.tran 0.2n {start+7*slot}
+.control
+run
+meas tran high_a find v(vout) at={1.5e-6 + 1*375e-9 + 312.5e-9}
+meas tran high_b find v(vout) at={1.5e-6 + 2*375e-9 + 312.5e-9}
+meas tran low_a find v(vout) at={1.5e-6 + 5*375e-9 + 312.5e-9}
+meas tran low_b find v(vout) at={1.5e-6 + 6*375e-9 + 312.5e-9}
+let gain_high = (high_a - high_b) / (16 * 0.2)
+let gain_low = (low_a - low_b) / (16 * 0.2)
+let ratio_value = gain_low / gain_high
+echo "gain_high = $&gain_high"
+echo "gain_low = $&gain_low"
+echo "ratio = $&ratio_value"
+.endc
+.end

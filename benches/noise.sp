@@ -1,0 +1,110 @@
+noise: correlated-pair output noise, all sixteen pixels selected, an estimate from .noise plus sampled kT/C
+
+.include spice/pixel_array.sp
+.include spice/integrator.sp
+.include spice/lucentblock.sp
+
+vsupply vdd 0 {vdd}
+vrail iref_rail 0 {vdd}
+iref iref_rail iref 10u
+xdut vdd 0 iref bias_en pixel_reset sample transfer range_q vout
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15
++ lucentblock
+cadc vout 0 1p
+
+* frozen phase: the control block sets sample or transfer high
+venable bias_en 0 {vdd}
+vreset pixel_reset 0 0
+vsample sample_src 0 0
+vtransfer transfer_src 0 0
+rsample sample_src sample 500
+rtransfer transfer_src transfer 500
+vrange range_src 0 {vdd*range_high}
+rrange range_src range_q 500
+vselect select_src 0 {vdd}
+rselect0 select_src sel0 500
+rselect1 select_src sel1 500
+rselect2 select_src sel2 500
+rselect3 select_src sel3 500
+rselect4 select_src sel4 500
+rselect5 select_src sel5 500
+rselect6 select_src sel6 500
+rselect7 select_src sel7 500
+rselect8 select_src sel8 500
+rselect9 select_src sel9 500
+rselect10 select_src sel10 500
+rselect11 select_src sel11 500
+rselect12 select_src sel12 500
+rselect13 select_src sel13 500
+rselect14 select_src sel14 500
+rselect15 select_src sel15 500
+
+* DC paths that a held circuit lacks: the integrating diodes and the summing node
+* 1 Tohm adds under 1 uV in the band that is integrated
+vdiode_level diode_level 0 {vdd-0.05}
+rdiode0 diode0 diode_level 1T
+rdiode1 diode1 diode_level 1T
+rdiode2 diode2 diode_level 1T
+rdiode3 diode3 diode_level 1T
+rdiode4 diode4 diode_level 1T
+rdiode5 diode5 diode_level 1T
+rdiode6 diode6 diode_level 1T
+rdiode7 diode7 diode_level 1T
+rdiode8 diode8 diode_level 1T
+rdiode9 diode9 diode_level 1T
+rdiode10 diode10 diode_level 1T
+rdiode11 diode11 diode_level 1T
+rdiode12 diode12 diode_level 1T
+rdiode13 diode13 diode_level 1T
+rdiode14 diode14 diode_level 1T
+rdiode15 diode15 diode_level 1T
+rsumming xdut.xintegrator.vg vout 1T
+
+* temperature of the run, read back by the control block
+btemperature temperature 0 v=temper
+
+.control
+op
+let vdd_level = v(vdd)
+let range_level = v(range_src) / vdd_level
+let kelvin = v(temperature) + 273.15
+
+* transfer and hold: OTA, switches, bias and vref noise on the held output
+alter vtransfer dc = $&vdd_level
+noise v(vout) vsupply dec 10 1k 10G
+let held_v2 = onoise_total^2
+set held_v2 = "$&held_v2"
+
+* sample: the charge that each Cs freezes at phi1e is Cs (line - vref)
+alter vtransfer dc = 0
+alter vsample dc = $&vdd_level
+noise v(xdut.xintegrator.top0, xdut.xintegrator.bottom0) vsupply dec 10 1k 10G
+let branch_v2 = onoise_total^2
+set branch_v2 = "$&branch_v2"
+noise v(xdut.vref) vsupply dec 10 1k 10G
+let vref_v2 = onoise_total^2
+set vref_v2 = "$&vref_v2"
+
+* one held sample, then the pair
+* the sixteen line terms add in power, the shared vref term adds in amplitude;
+* the Cf reset freezes kT (Cf + Cp) with Cp at its 0.4 pF bound
+let cf = 0.8e-12 + 0.8e-12 * range_level
+let gain = 100e-15 / cf
+let line_v2 = $branch_v2 - $vref_v2
+let sampled_v2 = gain^2 * (16 * line_v2 + 256 * $vref_v2)
+let reset_v2 = 1.380649e-23 * kelvin * (cf + 0.4e-12) / cf^2
+let one_v2 = $held_v2 + sampled_v2 + reset_v2
+let held_uv = sqrt($held_v2) * 1e6
+let sampled_uv = sqrt(sampled_v2) * 1e6
+let reset_uv = sqrt(reset_v2) * 1e6
+let one_sample_uv = sqrt(one_v2) * 1e6
+let noise_uv = sqrt(2 * one_v2) * 1e6
+echo "held_uv = $&held_uv"
+echo "sampled_uv = $&sampled_uv"
+echo "reset_uv = $&reset_uv"
+echo "one_sample_uv = $&one_sample_uv"
+echo "noise_uv = $&noise_uv"
+echo "note: estimate from .noise (1 kHz to 10 GHz) plus sampled kT/C, not a periodic noise analysis"
+.endc
+.end

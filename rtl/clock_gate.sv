@@ -1,0 +1,17 @@
+`timescale 1ns / 1ps
+
+// Latch-based clock gate, as in an integrated clock-gating cell
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched <= enable;
+
+  assign gated_clk = clk & enable_latched;
+
+endmodule
