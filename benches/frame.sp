@@ -60,6 +60,11 @@ iphoto13 diode13 0 0.6750n
 iphoto14 diode14 0 0.1688n
 iphoto15 diode15 0 0.5625n
 
+* pixels start just reset: a pixel left dark-saturated at power-up, reset through the
+* co-simulated logic, stalls ngspice's time step (see the design notes)
+.ic v(diode0)={vdd-0.2} v(diode1)={vdd-0.2} v(diode2)={vdd-0.2} v(diode3)={vdd-0.2} v(diode4)={vdd-0.2} v(diode5)={vdd-0.2} v(diode6)={vdd-0.2} v(diode7)={vdd-0.2}
++ v(diode8)={vdd-0.2} v(diode9)={vdd-0.2} v(diode10)={vdd-0.2} v(diode11)={vdd-0.2} v(diode12)={vdd-0.2} v(diode13)={vdd-0.2} v(diode14)={vdd-0.2} v(diode15)={vdd-0.2}
+
 .tran 1n 18u
 .control
 run

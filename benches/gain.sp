@@ -20,7 +20,7 @@ vline line_src 0 pwl(0 {level_a}
 + {start+2.9*slot} {level_b} {start+2.9*slot+10n} {level_a}
 + {start+5.9*slot} {level_a} {start+5.9*slot+10n} {level_b})
 
-.tran 0.2n {start+7*slot}
+.tran 1n {start+7*slot}
 .control
 run
 meas tran high_a find v(vout) at={1.5e-6 + 1*375e-9 + 312.5e-9}

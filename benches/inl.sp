@@ -69,7 +69,7 @@ iphoto13 diode13 0 {photo}
 iphoto14 diode14 0 {photo}
 iphoto15 diode15 0 {photo}
 
-.tran 0.2n {start+count*slot}
+.tran 1n {start+count*slot}
 .control
 run
 let vout = v(vout)

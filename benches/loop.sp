@@ -11,8 +11,9 @@ vrange range_src 0 {vdd*range_high}
 rrange range_src range_q 500
 vline line_src 0 {vdd-1.0}
 
-* DC path for the summing node in transfer, where only capacitors close the loop
-rsumming xint.vg vout 1T
+* DC path for the summing node in transfer, where only capacitors close the loop:
+* a 1 GH inductor ties it to the output at DC and is open above 1 kHz
+lsumming xint.vg vout 1G
 
 * current injection for the second of the two runs
 iinject 0 xint.vg dc 0 ac 0
@@ -32,10 +33,8 @@ let loop_phase = 180/pi*cph(loop_gain)
 meas ac unity when loop_db=0 fall=1
 meas ac phase_at_unity find loop_phase at=unity
 let pm_deg = 180 + phase_at_unity
-let dc_gain_db = loop_db[0]
 let unity_mhz = unity / 1e6
 echo "pm_deg = $&pm_deg"
 echo "unity_mhz = $&unity_mhz"
-echo "loop_dc_db = $&dc_gain_db"
 .endc
 .end

@@ -40,60 +40,68 @@ rselect13 select_src sel13 500
 rselect14 select_src sel14 500
 rselect15 select_src sel15 500
 
-* DC paths that a held circuit lacks: the integrating diodes and the summing node
-* 1 Tohm adds under 1 uV in the band that is integrated
+* DC paths that a held circuit lacks, through 1 GH inductors that are open above 1 kHz
+* and add no noise: the integrating diodes, and the summing node tied to the output at DC
 vdiode_level diode_level 0 {vdd-0.05}
-rdiode0 diode0 diode_level 1T
-rdiode1 diode1 diode_level 1T
-rdiode2 diode2 diode_level 1T
-rdiode3 diode3 diode_level 1T
-rdiode4 diode4 diode_level 1T
-rdiode5 diode5 diode_level 1T
-rdiode6 diode6 diode_level 1T
-rdiode7 diode7 diode_level 1T
-rdiode8 diode8 diode_level 1T
-rdiode9 diode9 diode_level 1T
-rdiode10 diode10 diode_level 1T
-rdiode11 diode11 diode_level 1T
-rdiode12 diode12 diode_level 1T
-rdiode13 diode13 diode_level 1T
-rdiode14 diode14 diode_level 1T
-rdiode15 diode15 diode_level 1T
-rsumming xdut.xintegrator.vg vout 1T
+ldiode0 diode0 diode_level 1G
+ldiode1 diode1 diode_level 1G
+ldiode2 diode2 diode_level 1G
+ldiode3 diode3 diode_level 1G
+ldiode4 diode4 diode_level 1G
+ldiode5 diode5 diode_level 1G
+ldiode6 diode6 diode_level 1G
+ldiode7 diode7 diode_level 1G
+ldiode8 diode8 diode_level 1G
+ldiode9 diode9 diode_level 1G
+ldiode10 diode10 diode_level 1G
+ldiode11 diode11 diode_level 1G
+ldiode12 diode12 diode_level 1G
+ldiode13 diode13 diode_level 1G
+ldiode14 diode14 diode_level 1G
+ldiode15 diode15 diode_level 1G
+lsumming xdut.xintegrator.vg vout 1G
+
+* noise input reference, needed by the noise command only
+vnoise_input noise_input 0 dc 0 ac 1
+rnoise_input noise_input 0 1k
 
 * temperature of the run, read back by the control block
 btemperature temperature 0 v=temper
 
 .control
+* scalars kept as variables, because each analysis starts a new plot
 op
 let vdd_level = v(vdd)
 let range_level = v(range_src) / vdd_level
 let kelvin = v(temperature) + 273.15
+set vdd_value = "$&vdd_level"
+set range_value = "$&range_level"
+set kelvin_value = "$&kelvin"
 
 * transfer and hold: OTA, switches, bias and vref noise on the held output
-alter vtransfer dc = $&vdd_level
-noise v(vout) vsupply dec 10 1k 10G
+alter vtransfer dc = $vdd_value
+noise v(vout) vnoise_input dec 10 1k 10G
 let held_v2 = onoise_total^2
 set held_v2 = "$&held_v2"
 
 * sample: the charge that each Cs freezes at phi1e is Cs (line - vref)
 alter vtransfer dc = 0
-alter vsample dc = $&vdd_level
-noise v(xdut.xintegrator.top0, xdut.xintegrator.bottom0) vsupply dec 10 1k 10G
+alter vsample dc = $vdd_value
+noise v(xdut.xintegrator.top0, xdut.xintegrator.bottom0) vnoise_input dec 10 1k 10G
 let branch_v2 = onoise_total^2
 set branch_v2 = "$&branch_v2"
-noise v(xdut.vref) vsupply dec 10 1k 10G
+noise v(xdut.vref) vnoise_input dec 10 1k 10G
 let vref_v2 = onoise_total^2
 set vref_v2 = "$&vref_v2"
 
 * one held sample, then the pair
 * the sixteen line terms add in power, the shared vref term adds in amplitude;
 * the Cf reset freezes kT (Cf + Cp) with Cp at its 0.4 pF bound
-let cf = 0.8e-12 + 0.8e-12 * range_level
+let cf = 0.8e-12 + 0.8e-12 * $range_value
 let gain = 100e-15 / cf
 let line_v2 = $branch_v2 - $vref_v2
 let sampled_v2 = gain^2 * (16 * line_v2 + 256 * $vref_v2)
-let reset_v2 = 1.380649e-23 * kelvin * (cf + 0.4e-12) / cf^2
+let reset_v2 = 1.380649e-23 * $kelvin_value * (cf + 0.4e-12) / cf^2
 let one_v2 = $held_v2 + sampled_v2 + reset_v2
 let held_uv = sqrt($held_v2) * 1e6
 let sampled_uv = sqrt(sampled_v2) * 1e6

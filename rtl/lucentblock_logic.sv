@@ -24,7 +24,7 @@ module lucentblock_logic (
   logic        sleep_event, guard, start_sync;
   logic        valid_ungated, busy_ungated;
   logic        lfsr_load, lfsr_step;
-  logic [15:0] seed_q;
+  logic [15:0] lfsr_seed;
 
   // A procedure, not a continuous assignment: ngspice's bridge to Icarus sets the inputs while
   // it starts up, and a net that follows them at once reaches SPICE only at its next change
@@ -72,7 +72,7 @@ module lucentblock_logic (
       .valid_ungated (valid_ungated),
       .busy_ungated  (busy_ungated),
       .range_q     (range_q),
-      .seed_q      (seed_q),
+      .lfsr_seed   (lfsr_seed),
       .pass        (pass),
       .index       (index),
       .lfsr_load   (lfsr_load),
@@ -84,7 +84,7 @@ module lucentblock_logic (
       .rst_n (rst_sync_n),
       .load  (lfsr_load),
       .step  (lfsr_step),
-      .seed  (seed_q),
+      .seed  (lfsr_seed),
       .row   (select)
   );
 

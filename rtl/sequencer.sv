@@ -18,7 +18,7 @@ module sequencer (
     output logic        valid_ungated,
     output logic        busy_ungated,
     output logic        range_q,
-    output logic [15:0] seed_q,
+    output logic [15:0] lfsr_seed,
     output logic        pass,
     output logic [2:0]  index,
     output logic        lfsr_load,
@@ -39,11 +39,14 @@ module sequencer (
   logic       pass_next;
   logic       request, request_next;
   logic       start_last, hold, hold_late;
+  logic [15:0] seed_q;
 
   // Start requests
   wire start_edge = start_sync && !start_last;
   wire running    = state == WAKE || state == PASS;
   wire wanted     = request || (start_edge && !running);
+
+  wire frame_start;
 
   // A sleep event seen in the first two clocks of a pass was caught before the pass began
   wire early = index == 3'd0 && phase != 2'd2;
@@ -66,13 +69,11 @@ module sequencer (
       WAKE:
         if (sleep_event) begin
           state_next = IDLE;
-        end else if (phase == 2'd1) begin
+        end else begin
           state_next = PASS;
           phase_next = 2'd0;
           index_next = 3'd0;
           pass_next  = 1'b0;
-        end else begin
-          phase_next = phase + 2'd1;
         end
 
       PASS:
@@ -105,7 +106,7 @@ module sequencer (
       RESUME:
         if (sleep_event) begin
           phase_next = 2'd0;
-        end else if (phase == 2'd2) begin
+        end else if (phase == 2'd1) begin
           phase_next = 2'd0;
           if (wanted) begin
             state_next = PASS;
@@ -159,7 +160,7 @@ module sequencer (
     if (!rst_n) begin
       range_q <= 1'b0;
       seed_q  <= '0;
-    end else if (state == IDLE && state_next == WAKE) begin
+    end else if (frame_start) begin
       range_q <= range_high;
       seed_q  <= seed;
     end
@@ -171,9 +172,13 @@ module sequencer (
 
   assign valid_ungated = hold && !hold_late;
 
-  // Row 0 is loaded on entering INTEGRATE or RESUME and during WAKE, so it is ready before
-  // cycle 0 of either pass
-  assign lfsr_load = state == WAKE || state_next == INTEGRATE || state_next == RESUME;
-  assign lfsr_step = state == PASS && phase == 2'd0 && !sleep_event;
+  // Row 0 is loaded on entering WAKE, INTEGRATE or RESUME, so it is ready a clock before
+  // cycle 0 of either pass. WAKE takes the seed straight from the pins, as it latches them.
+  // The next row is stepped in at the start of hold, a whole clock after sample falls: a
+  // select change on that edge would race phi1e in the branches.
+  assign frame_start = state == IDLE && state_next == WAKE;
+  assign lfsr_seed = frame_start ? seed : seed_q;
+  assign lfsr_load = frame_start || state_next == INTEGRATE || state_next == RESUME;
+  assign lfsr_step = state == PASS && phase == 2'd1 && !sleep_event;
 
 endmodule

@@ -125,7 +125,7 @@ def check_pass(trace, start, seed, pass_bit):
         assert trace.changes("valid", sample - 1, end - 1) == [(hold, 1), (hold + HALF, 0)], where
 
         assert trace.at("select", sample) == rows[k], where
-        assert trace.changes("select", sample - 1, end - 1) == [(transfer, rows[k + 1])], where
+        assert trace.changes("select", sample - 1, end - 1) == [(hold, rows[k + 1])], where
 
         assert trace.changes("index", sample, end - 1) == [], where
         assert trace.at("index", sample) == k, where
@@ -135,8 +135,10 @@ def check_pass(trace, start, seed, pass_bit):
 
 
 def check_select_moves_with_sample_low(trace):
+    # half a clock of margin: a change on the edge where sample falls races phi1e
     for time, _ in trace.changes("select"):
         assert trace.at("sample", time) == 0, f"select changed at {time} ps while sample was high"
+        assert trace.at("sample", time - HALF) != 1, f"select changed at {time} ps, as sample fell"
 
 
 def check_known(trace):
@@ -172,9 +174,9 @@ def test_frame_timing(harness, seed, range_high):
     check_pass(trace, reset_start, seed, 0)
     check_pass(trace, signal_start, seed, 1)
 
-    # WAKE is the two clocks before the reset pass, and only there. start takes three
+    # WAKE is the clock before the reset pass, and only there. start takes three
     # synchronizer stages and an edge detector.
-    wake = trace.rising[trace.rising.index(reset_start) - 2]
+    wake = trace.rising[trace.rising.index(reset_start) - 1]
     assert wake == trace.edges_after(trace.rises("start")[0])[3]
     assert trace.changes("pixel_reset", trace.rising[6]) == [(wake, 1), (reset_start, 0)]
     assert trace.changes("busy", wake - 1, reset_start) == [(wake, 1)]
@@ -220,7 +222,7 @@ def test_pulse_during_valid_gives_one_fall(harness):
 
 @pytest.mark.parametrize("integrate, lead, kept", [
     (1, 0, True), (1, 1, True), (1, 2, True), (1, 3, False),
-    (0, 2, True), (0, 3, True), (0, 4, True), (0, 5, False)])
+    (0, 2, True), (0, 3, True), (0, 4, False), (0, 5, False)])
 def test_sleep_at_pass_start(harness, integrate, lead, kept):
     seed = 0x8000
     trace = simulate(harness, scenario="late_pulse", seed=seed, integrate=integrate, lead=lead)
@@ -245,7 +247,7 @@ def test_sleep_at_pass_start(harness, integrate, lead, kept):
     if integrate:
         assert resets == []
     else:
-        assert resets and resets[-1] == trace.rising[trace.rising.index(last) - 2]
+        assert resets and resets[-1] == trace.rising[trace.rising.index(last) - 1]
 
 
 # (d) power_down and start together in INTEGRATE
@@ -272,11 +274,11 @@ def test_sleep_with_start_keeps_frame(harness, release, lag, sleep):
     assert trace.changes("valid", asleep, signal_start) == []
     assert len(trace.rises("valid", signal_start)) == 8
 
-    # Synchronized at the second edge, RESUME for the three clocks after the third
-    assert signal_start == trace.edges_after(released)[5]
+    # Synchronized at the second edge, RESUME for the two clocks after the third
+    assert signal_start == trace.edges_after(released)[4]
     assert signal_start - released >= 500_000
     first_transfer_end = trace.edges_after(signal_start)[1]
-    assert first_transfer_end - released <= 1_000_000
+    assert first_transfer_end - released <= 875_000
 
 
 # Wake from a sleep outside a frame with start pending
@@ -288,11 +290,12 @@ def test_wake_with_start_pending(harness, release):
     released = trace.marks["release"]
     edges = trace.edges_after(released)
 
-    # Synchronized at the second edge, WAKE two clocks later
+    # start through its synchronizer at the fourth edge, WAKE for one clock
     assert trace.rises("pixel_reset") == [edges[3]]
     (reset_start,) = trace.pass_starts()
-    assert reset_start == edges[5]
-    assert reset_start - released <= 875_000
+    assert reset_start == edges[4]
+    first_transfer_end = trace.edges_after(reset_start)[1]
+    assert first_transfer_end - released <= 875_000
     check_pass(trace, reset_start, 0xACE1, 0)
 
 

@@ -65,10 +65,22 @@ C {lab_pin.sym} 820 290 0 1 {name=p43 lab=cfb_out}
 C {lab_pin.sym} 780 260 0 0 {name=p44 lab=range_q}
 C {lab_pin.sym} 820 230 0 1 {name=p45 lab=vref}
 C {lab_pin.sym} 820 260 0 1 {name=p46 lab=vref}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 260 0 0 {name=CLOAD0 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 260 0 0 {name=CLOAD0 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 230 0 1 {name=p47 lab=out}
 C {lab_pin.sym} 1200 290 0 1 {name=p48 lab=vss}
-T {output load, 2 x 1 pF: lowers the OTA noise bandwidth} 1240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 260 0 0 {name=CLOAD1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+T {output load, 6 x 1.03 pF: narrows the OTA noise band; the OTA is compensated for it} 1240 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 260 0 0 {name=CLOAD1 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 230 0 1 {name=p49 lab=out}
 C {lab_pin.sym} 1600 290 0 1 {name=p50 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 260 0 0 {name=CLOAD2 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 230 0 1 {name=p51 lab=out}
+C {lab_pin.sym} 2000 290 0 1 {name=p52 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=CLOAD3 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 490 0 1 {name=p53 lab=out}
+C {lab_pin.sym} 0 550 0 1 {name=p54 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 520 0 0 {name=CLOAD4 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 490 0 1 {name=p55 lab=out}
+C {lab_pin.sym} 400 550 0 1 {name=p56 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 520 0 0 {name=CLOAD5 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 490 0 1 {name=p57 lab=out}
+C {lab_pin.sym} 800 550 0 1 {name=p58 lab=vss}
