@@ -6,9 +6,16 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/lucentblock.toml
 
-.PHONY: all netlists logic frame test check clean
+.PHONY: all deps netlists logic frame test check clean
 
-all: netlists logic
+all: deps netlists logic
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -22,7 +29,7 @@ logic: build/logic/lucentblock_logic.vvp
 
 build/logic/lucentblock_logic.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/logic
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s lucentblock_logic -o $@ $^
 
 frame: all
 	signoff sim $(CONFIG) frame --corner tt

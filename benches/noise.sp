@@ -68,6 +68,12 @@ rnoise_input noise_input 0 1k
 * temperature of the run, read back by the control block
 btemperature temperature 0 v=temper
 
+* the pair: two samples 5 us apart, as in the frame bench. Its variance weights each noise
+* density by 2 (1 - cos(2 pi f T)); the weight used, 2 x^2 / (2 + x^2) with x = 2 pi f T,
+* follows it below 1/T and takes its average of 2 above, where dec 20 points can't follow
+* the ripple. Noise that builds up on the integrating diodes over a longer integration is
+* not included.
+
 .control
 * scalars kept as variables, because each analysis starts a new plot
 op
@@ -77,42 +83,49 @@ let kelvin = v(temperature) + 273.15
 set vdd_value = "$&vdd_level"
 set range_value = "$&range_level"
 set kelvin_value = "$&kelvin"
+set span_value = 5e-6
 
 * transfer and hold: OTA, switches, bias and vref noise on the held output
 alter vtransfer dc = $vdd_value
-noise v(vout) vnoise_input dec 10 1k 10G
-let held_v2 = onoise_total^2
+noise v(vout) vnoise_input dec 20 1k 10G
+setplot noise1
+let weight = 2 * (2*pi*frequency*$span_value)^2 / (2 + (2*pi*frequency*$span_value)^2)
+let pair_v2 = integ(onoise_spectrum^2 * weight)
+let held_v2 = pair_v2[length(pair_v2) - 1]
 set held_v2 = "$&held_v2"
 
 * sample: the charge that each Cs freezes at phi1e is Cs (line - vref)
 alter vtransfer dc = 0
 alter vsample dc = $vdd_value
-noise v(xdut.xintegrator.top0, xdut.xintegrator.bottom0) vnoise_input dec 10 1k 10G
-let branch_v2 = onoise_total^2
+noise v(xdut.xintegrator.top0, xdut.xintegrator.bottom0) vnoise_input dec 20 1k 10G
+setplot noise3
+let weight = 2 * (2*pi*frequency*$span_value)^2 / (2 + (2*pi*frequency*$span_value)^2)
+let pair_v2 = integ(onoise_spectrum^2 * weight)
+let branch_v2 = pair_v2[length(pair_v2) - 1]
 set branch_v2 = "$&branch_v2"
-noise v(xdut.vref) vnoise_input dec 10 1k 10G
-let vref_v2 = onoise_total^2
+noise v(xdut.vref) vnoise_input dec 20 1k 10G
+setplot noise5
+let weight = 2 * (2*pi*frequency*$span_value)^2 / (2 + (2*pi*frequency*$span_value)^2)
+let pair_v2 = integ(onoise_spectrum^2 * weight)
+let vref_v2 = pair_v2[length(pair_v2) - 1]
 set vref_v2 = "$&vref_v2"
 
-* one held sample, then the pair
-* the sixteen line terms add in power, the shared vref term adds in amplitude;
-* the Cf reset freezes kT (Cf + Cp) with Cp at its 0.4 pF bound
+* the pair: the sixteen line terms add in power, the shared vref term in amplitude, and the
+* Cf reset freezes kT (Cf + Cp), Cp at its 0.4 pF bound, fresh in each sample
 let cf = 0.8e-12 + 0.8e-12 * $range_value
 let gain = 100e-15 / cf
 let line_v2 = $branch_v2 - $vref_v2
 let sampled_v2 = gain^2 * (16 * line_v2 + 256 * $vref_v2)
-let reset_v2 = 1.380649e-23 * $kelvin_value * (cf + 0.4e-12) / cf^2
-let one_v2 = $held_v2 + sampled_v2 + reset_v2
+let reset_v2 = 2 * 1.380649e-23 * $kelvin_value * (cf + 0.4e-12) / cf^2
+let total_v2 = $held_v2 + sampled_v2 + reset_v2
 let held_uv = sqrt($held_v2) * 1e6
 let sampled_uv = sqrt(sampled_v2) * 1e6
 let reset_uv = sqrt(reset_v2) * 1e6
-let one_sample_uv = sqrt(one_v2) * 1e6
-let noise_uv = sqrt(2 * one_v2) * 1e6
+let noise_uv = sqrt(total_v2) * 1e6
 echo "held_uv = $&held_uv"
 echo "sampled_uv = $&sampled_uv"
 echo "reset_uv = $&reset_uv"
-echo "one_sample_uv = $&one_sample_uv"
 echo "noise_uv = $&noise_uv"
-echo "note: estimate from .noise (1 kHz to 10 GHz) plus sampled kT/C, not a periodic noise analysis"
+echo "note: pair noise estimated from .noise (1 kHz to 10 GHz) plus sampled kT/C, not a periodic noise analysis"
 .endc
 .end

@@ -29,14 +29,15 @@ rline13 line_src line13 10k
 rline14 line_src line14 10k
 rline15 line_src line15 10k
 
-* frame 1 wakes from a long sleep into WAKE; its signal pass is the reference
-* frame 2 runs its reset pass awake, then sleeps 3 us inside INTEGRATE and wakes into RESUME
-vpower_down power_down_src 0 pwl(0 {vdd} 1.0u {vdd} 1.002u 0
-+ 12.0u 0 12.002u {vdd} 15.0u {vdd} 15.002u 0)
-vstart start_src 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.0u {vdd} 2.002u 0
-+ 5.0u 0 5.002u {vdd} 5.5u {vdd} 5.502u 0
-+ 8.5u 0 8.502u {vdd} 9.0u {vdd} 9.002u 0
-+ 12.5u 0 12.502u {vdd} 16.0u {vdd} 16.002u 0)
+* the logic leaves reset awake, then sleeps 2.6 us before each wake
+* frame 1 wakes into WAKE; its signal pass is the reference
+* frame 2 runs its reset pass awake, then sleeps inside INTEGRATE and wakes into RESUME
+vpower_down power_down_src 0 pwl(0 0 1.0u 0 1.002u {vdd} 3.6u {vdd} 3.602u 0
++ 15.0u 0 15.002u {vdd} 17.6u {vdd} 17.602u 0)
+vstart start_src 0 pwl(0 0 1.2u 0 1.202u {vdd} 4.6u {vdd} 4.602u 0
++ 7.6u 0 7.602u {vdd} 8.1u {vdd} 8.102u 0
++ 11.0u 0 11.002u {vdd} 11.5u {vdd} 11.502u 0
++ 15.5u 0 15.502u {vdd} 19.0u {vdd} 19.002u 0)
 * low range, where the feedback factor is smaller
 vrange range_src 0 0
 * seed 0xACE1 in every frame
@@ -57,7 +58,7 @@ vseed13 seed13_src 0 {vdd}
 vseed14 seed14_src 0 0
 vseed15 seed15_src 0 {vdd}
 
-.tran 1n 19u
+.tran 1n 21.5u
 .control
 run
 let vout = v(vout)

@@ -54,6 +54,19 @@ def high_at(time, values, instant, level=None):
     return value_at(time, values, instant) >= (threshold(values) if level is None else level)
 
 
+# The sampling edge kicks every line through its Cs. A line carries its pixel's own level
+# until just before phi1e falls, so the lines are read this long before that edge.
+LINE_LEAD = 2e-9
+
+
+def line_levels(time, vectors, names, sample_falls, valid_fall):
+    """Levels of the lines `names` just before the last phi1e fall ahead of `valid_fall`."""
+    sample = last_before(sample_falls, valid_fall)
+    if sample is None:
+        raise MeasureError(f"valid falls at {ns(valid_fall)} with no phi1e fall before it")
+    return np.array([value_at(time, vectors[name], sample - LINE_LEAD) for name in names])
+
+
 def last_before(instants, instant):
     """Latest of the sorted `instants` that is strictly earlier than `instant`, or None."""
     index = np.searchsorted(instants, instant, side="left") - 1

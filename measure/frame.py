@@ -33,15 +33,12 @@ def parser():
 
 
 class Sample:
-    """One measurement: vout when valid falls, the lines at the phi1e fall before it."""
+    """One measurement: vout when valid falls, the lines as phi1e falls before it."""
 
     def __init__(self, time, vectors, valid_fall, sample_falls, range_level):
-        sample = edges.last_before(sample_falls, valid_fall)
-        if sample is None:
-            raise MeasureError(f"valid falls at {edges.ns(valid_fall)} with no phi1e fall before it")
         self.vout = edges.value_at(time, vectors["vout"], valid_fall)
         self.high = edges.high_at(time, vectors["range_q"], valid_fall, range_level)
-        self.lines = np.array([edges.value_at(time, vectors[line], sample) for line in LINES])
+        self.lines = edges.line_levels(time, vectors, LINES, sample_falls, valid_fall)
 
 
 def measure(args):

@@ -33,11 +33,8 @@ def measure(args):
     outputs = []
     sums = []
     for instant in valid_falls:
-        sample = edges.last_before(sample_falls, instant)
-        if sample is None:
-            raise MeasureError(f"valid falls at {edges.ns(instant)} with no phi1e fall before it")
         outputs.append(edges.value_at(time, vectors["vout"], instant))
-        sums.append(sum(edges.value_at(time, vectors[line], sample) for line in LINES))
+        sums.append(edges.line_levels(time, vectors, LINES, sample_falls, instant).sum())
 
     # Measurement 0 is the reference, taken with the pixels just reset
     x = sums[0] - np.array(sums[1:])

@@ -139,3 +139,13 @@ def test_flat_vector_has_no_edges():
         edges.rising(time, noise)
     with pytest.raises(MeasureError):
         edges.falling(time, noise)
+
+
+def test_lines_read_before_the_sampling_edge():
+    # the line steps by 12 mV as phi1e falls at 100 ns; the level before the step is the pixel's
+    time = np.array([0.0, 97e-9, 99.5e-9, 100e-9, 101e-9, 200e-9])
+    line = np.array([0.9, 0.9, 0.9, 0.912, 0.912, 0.912])
+    levels = edges.line_levels(time, {"line0": line}, ["line0"], np.array([100e-9]), 150e-9)
+    assert levels[0] == pytest.approx(0.9, abs=1e-6)
+    with pytest.raises(MeasureError):
+        edges.line_levels(time, {"line0": line}, ["line0"], np.array([160e-9]), 150e-9)

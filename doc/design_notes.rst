@@ -1,0 +1,112 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut of lucentblock, with its cause and
+the fix that is now in the sources. Figures come from ``signoff sim`` runs of the schematic at
+the corner named, unless a note says otherwise.
+
+Select bits racing phi1e
+------------------------
+
+The first whole-circuit frame at tt missed the correlated-pair error by far (20 mV against
+4 mV), with errors of both signs. The sequencer stepped the LFSR on the clock edge that ends
+sample. The new select bits reached the branch gating about half a nanosecond before phi1e
+fell, so a branch that was being deselected pulled its top plate to vref before the bottom
+plate opened, and a branch being selected took a sample. Each measurement held a mix of two
+rows. The LFSR now steps at the start of hold, a whole clock after sample falls, and the RTL
+test asserts that select never changes within half a clock of sample being high. The frame
+error at tt fell to 0.67 mV.
+
+Reset edge seen by the co-simulated logic
+-----------------------------------------
+
+With rst_n held low from time zero, Icarus saw no falling edge on the asynchronous reset, and
+the sequencer stayed unknown for the whole run. The benches now drive a reset pulse (high,
+then low from 50 ns to 300 ns). The reset synchronizer runs on the gated clock, so a reset
+released while asleep is completed only after the wake, and the first wake after it takes two
+clocks more. The wake bench releases the reset awake, before its first sleep.
+
+Saturated pixels reset under co-simulation
+------------------------------------------
+
+At power-up the photodiodes start dark-saturated, a little forward biased. Resetting sixteen
+such pixels while the logic ran through d_cosim collapsed ngspice's time step: 0.01 us took
+more than ten minutes. The same reset driven by a PWL source, without the co-simulation, runs
+in seconds. The frame and power benches therefore start the diodes just reset with ``.ic``.
+The inl bench, which has no co-simulated logic, still resets the pixels from saturation.
+
+Reference units binned on total width
+-------------------------------------
+
+The kit bins a multi-finger device on its total width. A W=20 nf=10 sink carries about 61 uA
+where ten W=2 units carry 50 uA, and a W=10 nf=10 follower does not share the pixel
+follower's Vgs. The reference follower, select and sink are now ten separate pixel-size
+instances each, and the bias block builds vbn from separate W=2 L=2 diodes.
+
+Switch sizes at the slow corner
+-------------------------------
+
+The lvt pfet has no model under L=0.35 um, so every lvt switch is drawn at L=0.35. The line
+switch with a 1 um lvt pfet measured 30 kOhm at the vref level at ss_cold. Its lvt half is now
+3 um wide: 11.9 kOhm at ss, 1.62 V, 0 C, which with 100 fF settles in a small part of the
+sample phase. The bottom-plate switches measure at most 5.5 kOhm
+and the Cf reset 2.5 kOhm at ss, 1.62 V, 0 C, against budgets of 10 and 5 kOhm.
+
+OTA and bias
+------------
+
+* The folding pfets first sat in triode (Vsd 0.25 V against a Vdsat of 0.33 V), and the gain
+  was 56 to 58 dB. The folding sources now run at 2.4 uA/um with vbp_cas from an lvt diode.
+* Cascode length trades gain against the second pole: L=1 gave 66 dB and 176 MHz, L=0.8 gives
+  65 dB and 200 MHz at tt. The DC gain stays under 66 dB at some corners.
+* With 3 pF of load the OTA's noise in the low range was 141 uV. It is now designed for 6.2 pF
+  of extra output load, carried by the feedback cell, which brings it to about 95 uV.
+* The bias lines first took 255 ns to wake. 20 uA branches and a timed boost on vbn bring all
+  four lines within 1% in about 130 ns.
+* Without Cf across the reset switch, the reset loop keeps only 44 degrees at ss_cold. Cf_a is
+  always across it.
+
+Wake latency of the sequencer
+-----------------------------
+
+WAKE lasted two clocks and start passed three synchronizer stages, so the first transfer after
+a release ended up to 1000 ns later, at the limit of the wake row before any settling. WAKE is
+now one clock, with row 0 loaded as WAKE begins, and RESUME two clocks. The first transfer ends
+within 875 ns of the release, and the first signal sample still comes 500 ns or more after it.
+
+Noise bench DC paths
+--------------------
+
+In transfer the summing node has no DC path. A 1 Tohm resistor from vg to vout left vout at
+1.37 V, set by junction leakage, and the operating point failed in the sample state. The bench
+now ties vg to vout and each diode to a fixed level through 1 GH inductors, which carry DC, are
+open above 1 kHz and add no noise. The loop bench uses the same tie for the transfer loop.
+
+Edges of a flat vector
+----------------------
+
+A logic vector that never rose gave a threshold of half its own maximum, about 1e-16 V, and the
+scripts found edges in numerical noise. The threshold now refuses a vector that never passes
+0.5 V.
+
+Line levels read on the sampling edge
+-------------------------------------
+
+The first INL runs showed a gain 1.2% above Cs/Cf in the high range and an INL near 1 mV. As
+phi1e falls, the sixteen bottom-plate switches open and kick every line by about 12 mV through
+its Cs while the line switch is still closed, and the kick depends on the line's level. The
+scripts read the lines at the 50% point of phi1e's fall, in the middle of the kick. They now
+read them 2 ns before it, where the lines carry their pixels' own levels. On the same raw file
+the gain error fell to 0.15% and the INL to 0.21 mV.
+
+Noise of the pair
+-----------------
+
+The first noise estimate integrated each density from 1 kHz and doubled it for the pair. The
+diodes then dominated: the reset pfet's off current and the junction's leakage integrate on the
+floating node, whose noise falls as 1/f^2, and the 70 C figure rose to 555 uV. Two samples of a
+pair lie 5 us apart in the frame bench, and the variance of their difference weights each
+density by 2 (1 - cos(2 pi f T)), which removes what the two samples share. The bench now uses
+that weight, smoothed above 1/T. The low range still misses the row (386 uV at 70 C): the
+sixteen branches' sampled noise, kT/C of each Cs plus the follower and sink noise on its line,
+gives 275 uV of the pair, the OTA's held noise 173 uV and the Cf reset 125 uV.

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the requirements and the plan
+in hand. They worked cases by hand through headroom, range, stability, start-up, the logic's
+sequences and the CPU time of the longest run, and reported only faults they could show. A
+second reading of the plan added five cases. The table keeps each fault, its fix and the run or
+test in this project that covers it. A row still open points at its line in signoff/pending.
+
+Runs named here are ``signoff run signoff/lucentblock.toml`` (CI) and ``signoff sim`` of one
+bench while designing. All figures are from schematics.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Asleep at tt, 1.8 V, clamps that ground every bias line let the diode-connected pfet
+       draw 0.1 to 0.9 mA against a 1 uA limit.
+     - Blocks sleep_current
+     - vbp and vbp_cas clamp to vdd, vbn, vbn_cas and iref to vss, each diode branch has its
+       own series switch, the boost is off asleep. The bench feeds iref from its own rail.
+     - Row sleep_current (power bench): 0.01 uA at tt.
+   * - Noise, low range: the budget held one sample, not the correlated pair, and left out
+       the pixel's follower and a realistic OTA noise factor.
+     - Blocks noise
+     - The noise bench gives the pair. It adds the per-branch sampled noise from ``.noise``
+       in the sample state, the held output noise in transfer, and the Cf reset term.
+     - Row noise. Still open: 219 to 386 uV against 250 uV, in signoff/pending.
+   * - Switches at vref and vg (0.85 to 0.95 V) have almost no overdrive as nfet_01v8 or as a
+       pfet_01v8 with its well at vdd, at ss, 1.62 V, 0 C.
+     - Blocks settling, function, inl, phase_margin, wake
+     - pfet_01v8_lvt switches with the well on vref, transmission gates where the level moves.
+       The switches bench prints each on-resistance.
+     - Rows switch_bottom_ref, switch_bottom_vg and switch_reset at ss_cold, 0 and 70 C.
+   * - Sleep in INTEGRATE, then release with start pending: WAKE reset the pixels and erased
+       the signal; skipping WAKE sampled before bias and vref settled.
+     - Blocks function in an allowed sequence
+     - RESUME: no pixel reset, the first signal sample 500 ns or more after the release.
+     - Frame bench (a sleep inside each integration), wake bench (RESUME), RTL test
+       test_sleep_with_start_keeps_frame.
+   * - The pixels integrate through both passes; with swings taken from the reset level, vout
+       leaves the OTA's range at ss_cold and the bench reads 50 to 110 mV off.
+     - False fails of function
+     - Photocurrents keep each line within range at every sample, and swings are taken from
+       the lines at the two phi1e edges. Both passes have equal spacing.
+     - Frame and inl benches (measure.frame, measure.inl).
+   * - valid fell on the edge that opens phi2, so the ADC took the bottom-plate switches'
+       charge step (11 mV high, 22 mV low).
+     - Degrades every ADC sample
+     - valid falls on the falling edge in mid-hold, 62 ns before phi2 opens.
+     - RTL test test_frame_timing; the frame bench reads vout at valid's fall.
+   * - Settling at ss, 1.62 V, 70 C: with currents fixed by iref the loop slows to about
+       16 ns; a Cf_b parked on one plate loads vout or vg.
+     - Blocks settling off the locked corners
+     - OTA sized for a 13 ns loop time constant at ss, 1.62 V, 70 C (12.6 ns in the OTA's own
+       bench). Cf_b is switched on both plates and parked at vref.
+     - Settle bench at the locked corners. The ss, 1.62 V, 70 C crossing is not yet run as a
+       bench (crossed corners).
+   * - A short power_down pulse inside a transfer: the logic saw it too late and flagged a
+       corrupted measurement valid.
+     - Corrupts output on an error
+     - An abort flag set by the pin asynchronously and passed to the sequencer through a
+       two-stage synchronizer, valid and busy gated by the pin and the flag, asynchronous reset
+       with synchronous release.
+     - RTL test test_short_pulse_leaves_no_valid.
+   * - The reset loop crosses near 64 MHz and was not measured; a 2.5 kOhm switch on 0.4 pF
+       leaves about 20 degrees.
+     - Degrades stability
+     - The loop bench measures the reset loop (reset_loop = 1). Cf_a stays across the reset
+       switch.
+     - Row phase_margin: at least 70.4 degrees, at ss_cold in the reset loop.
+   * - CI time: the plan's runs summed to about 111 CPU-minutes, 200 with faults.
+     - Risks the CI limit
+     - Frame at about 4 minutes, faults aimed at the settle bench.
+     - CPU time per bench in doc/run_times.rst.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The Cf reset freezes kT (Cf + Cp), not kT Cp; the budget read 25 uV low in the low
+       range.
+     - Blocks noise
+     - The noise bench uses kT (Cf + Cp) / Cf^2 with Cp at its 0.4 pF bound, 88 uV for one
+       sample in the low range at 27 C.
+     - Row noise; still open in signoff/pending.
+   * - Asleep with the clock running, the clock buffer and synchronizers draw about 0.7 uA, and
+       the sleep row counts only the analog supply.
+     - Blocks sleep_current
+     - The clock gate is closed by the pin itself, ahead of every synchronizer, and the RTL test
+       fails if the gated clock ticks while power_down is high. The logic's own sleep current
+       and active power need the flow's power report, which is not built.
+     - RTL tests; the logic's share of the sleep and power rows is open in signoff/pending.
+   * - A power_down pulse between 20 and 60 ns inside a transfer is over before valid rises,
+       so the pin alone does not gate valid; a rise during valid makes a second falling edge.
+     - Corrupts output on an error
+     - valid and busy are gated by the latched flag until the sequencer has acted on it.
+     - RTL test test_short_pulse_leaves_no_valid (pulses in both halves of the clock) and the
+       case of a pulse during valid.
+   * - start raised with power_down in INTEGRATE is seen before the sleep, so the signal pass
+       starts and is aborted.
+     - Loses a frame
+     - start passes one synchronizer stage more than power_down.
+     - RTL test test_sleep_with_start_keeps_frame, together and one clock apart.
+   * - The settle bench took its final value at valid's fall, which hides a slow tail.
+     - Blocks settling
+     - The settle bench holds phi2 for 1.2 us and takes the final value 2 ns before phi2 opens.
+       The wake bench compares each woken transfer with the same measurement of a pass run
+       long after any wake, at the end of its transfer.
+     - Row settling (measure.settle); row wake (measure.wake).

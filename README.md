@@ -1,0 +1,82 @@
+# lucentblock
+
+lucentblock is a compressive-sensing readout for the image sensor of a wireless capsule
+endoscope, designed at transistor level on SKY130. It reads a 4x4 block of three-transistor
+pixels and, for each row of a pseudo-random select pattern, holds one voltage proportional to
+the summed follower swing of the selected pixels on a 1 pF load that stands for the column ADC.
+It has two gain ranges (0.4 V and 0.2 V of follower full scale, both giving 0.4 V at the output)
+and sleeps between frames. The technique is voltage-mode block encoding as in M. Dadkhah,
+*CMOS Image Sensors with Compressive Sensing Acquisition*, Chapter 4: every pixel drives its own
+line, sixteen bottom-plate-sampled 100 fF capacitors sample all lines for one clock, and in the
+next clock the selected charges are summed into a charge amplifier with Cf of 16 or 8 units.
+
+```
+ diode[15:0] ─► pixel_array ─ line[15:0] ─► 16 x branch ─► caparray (16 Cs, Cf 8+8) ─ vg ─► ota ─► vout ─ 1 pF
+  (bench)       16 pixel, 16 line_sink        ▲ vref          feedback (reset, range) ──┘
+                reference ──── vref ──────────┘               phases ◄─ sample, transfer, select[15:0]
+ iref ─► bias ─ vbn, vbn_cas, vbp, vbp_cas ─► line sinks, reference, ota
+ clk rst_n power_down start range_high seed[15:0] ─► sequencer + lfsr16 ─► bias_en, pixel_reset, control
+                                                                        ─► valid, pass, index[2:0], busy
+```
+
+A frame is a reset pass right after the pixels' hard reset and a signal pass after integration,
+both with the same seed and eight measurements each. The reset-pass output minus the
+signal-pass output of measurement k is the compressed measurement, in which the pixels' reset
+noise and the OTA offset cancel.
+
+## Results
+
+All figures below come from schematics (no block is drawn yet), from runs of
+`signoff sim signoff/lucentblock.toml BENCH` at the locked corners: tt (1.8 V, 27 C), ss_cold
+(1.62 V, 0 C) and ff_hot (1.98 V, 70 C). None comes from the model, which is not built yet.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| function_typical (frame bench) | 4 mV | 0.44 mV | tt |
+| function (frame bench) | 4 mV | 0.68 mV | ff_hot |
+| inl | 2 mV | 0.46 mV | ff_hot, low range |
+| gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9954 to 1.9988 | every corner |
+| settling | 0.5 mV | 0.41 mV | ss_cold, low range |
+| noise (estimate from .noise plus sampled kT/C) | 250 uV | 386 uV, unmet | tt, 70 C, low range |
+| wake | 1000 ns | 838 ns | every corner |
+| phase_margin | 60 deg | 70.4 deg | ss_cold, reset loop |
+| active_power | 1.5 mW | 1.01 mW | tt |
+| sleep_current (analog supply only) | 1 uA | 0.01 uA | tt |
+| sleep_current_fast, stretch | 2 uA | 1.0 uA | ff_hot |
+
+The rows still unmet, and the parts not built yet, are listed in signoff/pending, which CI
+prints. doc/design_review.rst keeps the review of the plan and what covers each finding, and
+doc/design_notes.rst the failures met on the way.
+
+## Use
+
+On a fresh machine with the SKY130 kit, ngspice, xschem, Icarus Verilog and `signoff`, two
+commands do everything:
+
+    make frame     # builds netlists and logic, runs the whole circuit for two frames at tt
+    make check     # the tests, then signoff run on signoff/lucentblock.toml
+
+`make frame` prints the sixteen correlated pairs, each with its expected value (from the line
+swings and the seed's patterns) and its error. `make` alone builds the xschem netlists into
+build/xschem and the co-simulated sequencer into build/logic.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on this machine. `signoff run
+signoff/lucentblock.toml` runs every bench at every corner and holds each figure to the
+specification's locked limits in signoff/lucentblock.limits.toml. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending it ends in
+`SIGNOFF OPEN`.
+
+## Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: pixel, line_sink, reference, bias, ota, caparray, branch, feedback, phases |
+| spice/ | levels above the leaves: pixel_array, integrator, lucentblock, and the d_cosim wrapper of the logic |
+| rtl/ | sequencer, lfsr16 and their small cells, SystemVerilog |
+| benches/ | ngspice decks, one per bench, and their shared fixtures |
+| measure/ | Python post scripts: frame pairs, best-line INL, settling and wake time |
+| tests/ | pytest tests of the scripts and of the RTL, planted faults |
+| signoff/ | configuration, locked limits and the pending list |
+| doc/ | design review, design notes and run times |
