@@ -31,8 +31,10 @@ build/logic/lucentblock_logic.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/logic
 	iverilog -g2012 -s lucentblock_logic -o $@ $^
 
+# the post script's table of the sixteen pairs is kept in the run folder
 frame: all
 	signoff sim $(CONFIG) frame --corner tt
+	cat build/signoff/lucentblock.sim.frame/spec/frame/tt/post.log
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -107,6 +107,47 @@ diodes then dominated: the reset pfet's off current and the junction's leakage i
 floating node, whose noise falls as 1/f^2, and the 70 C figure rose to 555 uV. Two samples of a
 pair lie 5 us apart in the frame bench, and the variance of their difference weights each
 density by 2 (1 - cos(2 pi f T)), which removes what the two samples share. The bench now uses
-that weight, smoothed above 1/T. The low range still misses the row (386 uV at 70 C): the
-sixteen branches' sampled noise, kT/C of each Cs plus the follower and sink noise on its line,
-gives 275 uV of the pair, the OTA's held noise 173 uV and the Cf reset 125 uV.
+that weight, smoothed above 1/T.
+
+The low range still misses the row. Three attempts were made on the noise bench at tt, each
+figure being the pair at 70 C in the low range against 250 uV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Noise, uV
+     - Outcome
+   * - 0
+     - first cut
+     - 386
+     - sampled 311, held 187, Cf reset 133
+   * - 1
+     - pixel and replica followers 4 um wide (more gm at 5 uA, closer to weak inversion), and
+       a 250 fF filter capacitor on every line
+     - 347
+     - see attempt 2
+   * - 2
+     - as 1, with the replica follower gates tied to vdd; the held-on replica reset pfet put
+       its channel noise on vref, which all sixteen branches sample at once
+     - 312
+     - the wider followers raise vref and the lines, and at ff_hot the held output nears the
+       top of the OTA's swing: the frame error there grew from 0.68 to 2.0 mV and the INL from
+       0.46 to 1.0 mV, so the followers went back to 1 um
+   * - 3
+     - as 2, with 30 pF instead of 15 pF on vref
+     - 302
+     - dropped: vref recovers too slowly, and settling reaches 0.87 mV at ss_cold
+
+The design keeps the line filter capacitors and the replica gates on vdd with 1 um followers:
+341 uV, with the frame error at 0.66 mV (ff_hot), the INL at 0.64 mV (ff_hot) and settling at
+0.43 mV (ss_cold), all from ``signoff sim`` of the schematic.
+
+What is left is mostly fixed by the specification's capacitors. The sixteen 100 fF Cs give
+153 uV of the pair at 70 C in the low range (kT/C of each, referred through Cs/Cf = 1/8), and
+the Cf reset with the 0.4 pF bound on Cp gives 133 uV, so 203 uV is spent before the OTA, the
+followers and vref add anything. That leaves 146 uV for them, where the held noise, mostly
+the OTA's, is 174 uV. Halving the OTA's noise power needs about twice its gm, which at the same gm/Id is
+another 380 uA and takes the block to about 1.7 mW against the 1.5 mW limit. The row stays in
+signoff/pending with its best figure.

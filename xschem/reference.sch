@@ -8,61 +8,55 @@ C {iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -80 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -60 0 0 {name=p3 lab=vbn}
 C {opin.sym} -300 -40 0 0 {name=p4 lab=vref}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MRESET L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=p5 lab=diode}
-C {lab_pin.sym} -20 0 0 0 {name=p6 lab=vss}
-C {lab_pin.sym} 20 -30 0 1 {name=p7 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=p8 lab=vdd}
-T {replica reset, held on: follower gate at vdd like a pixel in reset} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MFOLLOW0 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=p9 lab=drain}
-C {lab_pin.sym} 380 0 0 0 {name=p10 lab=diode}
+C {lab_pin.sym} 380 0 0 0 {name=p10 lab=vdd}
 C {lab_pin.sym} 420 30 0 1 {name=p11 lab=vref}
 C {lab_pin.sym} 420 0 0 1 {name=p12 lab=vss}
-T {ten pixel followers, each a pixel-size instance: same Vgs at ten times the current} 440 40 0 0 0.2 0.2 {}
+T {ten pixel followers, each a pixel-size instance: same Vgs at ten times the current. Gates on vdd, the level of a pixel in hard reset; a held-on reset switch there only added its channel noise to vref} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MFOLLOW1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=p13 lab=drain}
-C {lab_pin.sym} 780 0 0 0 {name=p14 lab=diode}
+C {lab_pin.sym} 780 0 0 0 {name=p14 lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=p15 lab=vref}
 C {lab_pin.sym} 820 0 0 1 {name=p16 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MFOLLOW2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=p17 lab=drain}
-C {lab_pin.sym} 1180 0 0 0 {name=p18 lab=diode}
+C {lab_pin.sym} 1180 0 0 0 {name=p18 lab=vdd}
 C {lab_pin.sym} 1220 30 0 1 {name=p19 lab=vref}
 C {lab_pin.sym} 1220 0 0 1 {name=p20 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MFOLLOW3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=p21 lab=drain}
-C {lab_pin.sym} 1580 0 0 0 {name=p22 lab=diode}
+C {lab_pin.sym} 1580 0 0 0 {name=p22 lab=vdd}
 C {lab_pin.sym} 1620 30 0 1 {name=p23 lab=vref}
 C {lab_pin.sym} 1620 0 0 1 {name=p24 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=MFOLLOW4 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=p25 lab=drain}
-C {lab_pin.sym} 1980 0 0 0 {name=p26 lab=diode}
+C {lab_pin.sym} 1980 0 0 0 {name=p26 lab=vdd}
 C {lab_pin.sym} 2020 30 0 1 {name=p27 lab=vref}
 C {lab_pin.sym} 2020 0 0 1 {name=p28 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=MFOLLOW5 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=p29 lab=drain}
-C {lab_pin.sym} 2380 0 0 0 {name=p30 lab=diode}
+C {lab_pin.sym} 2380 0 0 0 {name=p30 lab=vdd}
 C {lab_pin.sym} 2420 30 0 1 {name=p31 lab=vref}
 C {lab_pin.sym} 2420 0 0 1 {name=p32 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=MFOLLOW6 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=p33 lab=drain}
-C {lab_pin.sym} 2780 0 0 0 {name=p34 lab=diode}
+C {lab_pin.sym} 2780 0 0 0 {name=p34 lab=vdd}
 C {lab_pin.sym} 2820 30 0 1 {name=p35 lab=vref}
 C {lab_pin.sym} 2820 0 0 1 {name=p36 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 0 0 0 {name=MFOLLOW7 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=p37 lab=drain}
-C {lab_pin.sym} 3180 0 0 0 {name=p38 lab=diode}
+C {lab_pin.sym} 3180 0 0 0 {name=p38 lab=vdd}
 C {lab_pin.sym} 3220 30 0 1 {name=p39 lab=vref}
 C {lab_pin.sym} 3220 0 0 1 {name=p40 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 0 0 0 {name=MFOLLOW8 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 1 {name=p41 lab=drain}
-C {lab_pin.sym} 3580 0 0 0 {name=p42 lab=diode}
+C {lab_pin.sym} 3580 0 0 0 {name=p42 lab=vdd}
 C {lab_pin.sym} 3620 30 0 1 {name=p43 lab=vref}
 C {lab_pin.sym} 3620 0 0 1 {name=p44 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=MFOLLOW9 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=p45 lab=drain}
-C {lab_pin.sym} -20 260 0 0 {name=p46 lab=diode}
+C {lab_pin.sym} -20 260 0 0 {name=p46 lab=vdd}
 C {lab_pin.sym} 20 290 0 1 {name=p47 lab=vref}
 C {lab_pin.sym} 20 260 0 1 {name=p48 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=MSELECT0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -32,12 +32,12 @@ All figures below come from schematics (no block is drawn yet), from runs of
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_typical (frame bench) | 4 mV | 0.44 mV | tt |
-| function (frame bench) | 4 mV | 0.68 mV | ff_hot |
-| inl | 2 mV | 0.46 mV | ff_hot, low range |
+| function_typical (frame bench) | 4 mV | 0.43 mV | tt |
+| function (frame bench) | 4 mV | 0.66 mV | ff_hot |
+| inl | 2 mV | 0.64 mV | ff_hot, low range |
 | gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9954 to 1.9988 | every corner |
-| settling | 0.5 mV | 0.41 mV | ss_cold, low range |
-| noise (estimate from .noise plus sampled kT/C) | 250 uV | 386 uV, unmet | tt, 70 C, low range |
+| settling | 0.5 mV | 0.43 mV | ss_cold, high range |
+| noise (estimate from .noise plus sampled kT/C) | 250 uV | 341 uV, unmet | tt, 70 C, low range |
 | wake | 1000 ns | 838 ns | every corner |
 | phase_margin | 60 deg | 70.4 deg | ss_cold, reset loop |
 | active_power | 1.5 mW | 1.01 mW | tt |
