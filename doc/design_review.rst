@@ -32,7 +32,7 @@ First review
      - Blocks noise
      - The noise bench gives the pair. It adds the per-branch sampled noise from ``.noise``
        in the sample state, the held output noise in transfer, and the Cf reset term.
-     - Row noise. Still open: 219 to 386 uV against 250 uV, in signoff/pending.
+     - Row noise. Still open: 196 to 341 uV against 250 uV, in signoff/pending.
    * - Switches at vref and vg (0.85 to 0.95 V) have almost no overdrive as nfet_01v8 or as a
        pfet_01v8 with its well at vdd, at ss, 1.62 V, 0 C.
      - Blocks settling, function, inl, phase_margin, wake

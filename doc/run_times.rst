@@ -52,3 +52,5 @@ it makes: the corners, the ``at`` combinations and the mismatch samples of its r
 The sum is about 77 CPU minutes, about 10 minutes on 8 cores when the runs spread evenly.
 The pytest tests take about half a minute more. The mismatch runs of the gain bench are the
 largest share.
+
+The last whole CI run, on a clean clone, took 12 minutes on 8 cores and 72 CPU minutes.

@@ -12,7 +12,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=p4 lab=line}
 C {lab_pin.sym} -20 0 0 0 {name=p5 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=p6 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=p7 lab=vss}
-T {half the 10 uA bias diode (W=4 L=2): 5 uA; long L for output resistance} 40 40 0 0 0.2 0.2 {}
+T {same size as each of the two bias diodes that carry 10 uA: 5 uA; long L for output resistance} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CLINE model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 1 {name=p8 lab=line}
 C {lab_pin.sym} 200 30 0 1 {name=p9 lab=vss}

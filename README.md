@@ -26,8 +26,8 @@ noise and the OTA offset cancel.
 
 ## Results
 
-All figures below come from schematics (no block is drawn yet), from runs of
-`signoff sim signoff/lucentblock.toml BENCH` at the locked corners: tt (1.8 V, 27 C), ss_cold
+All figures below come from schematics (no block is drawn yet), from the sign-off run that CI
+makes (`signoff run signoff/lucentblock.toml`) at the locked corners: tt (1.8 V, 27 C), ss_cold
 (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). None comes from the model, which is not built yet.
 
 | Row | Limit | Worst figure | Where |
@@ -35,7 +35,7 @@ All figures below come from schematics (no block is drawn yet), from runs of
 | function_typical (frame bench) | 4 mV | 0.43 mV | tt |
 | function (frame bench) | 4 mV | 0.66 mV | ff_hot |
 | inl | 2 mV | 0.64 mV | ff_hot, low range |
-| gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9954 to 1.9988 | every corner |
+| gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9953 to 2.0033 | every corner |
 | settling | 0.5 mV | 0.43 mV | ss_cold, high range |
 | noise (estimate from .noise plus sampled kT/C) | 250 uV | 341 uV, unmet | tt, 70 C, low range |
 | wake | 1000 ns | 838 ns | every corner |
