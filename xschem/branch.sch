@@ -107,7 +107,7 @@ C {lab_pin.sym} 1620 550 0 1 {name=p78 lab=top}
 C {lab_pin.sym} 1580 520 0 0 {name=p79 lab=top_ref_b}
 C {lab_pin.sym} 1620 490 0 1 {name=p80 lab=vref}
 C {lab_pin.sym} 1620 520 0 1 {name=p81 lab=vref}
-T {switches at vref: pfet lvt, well on vref for 0.25 V more overdrive} 1640 560 0 0 0.2 0.2 {}
+T {switches at vref: pfet lvt, well on vref for 0.25 V more overdrive; 2.5 kOhm at tt, 5.5 kOhm at ss, 1.62 V, 0 C} 1640 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 520 0 0 {name=MBOTREF L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 550 0 1 {name=p82 lab=bottom}
 C {lab_pin.sym} 1980 520 0 0 {name=p83 lab=phi1e_b}

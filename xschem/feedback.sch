@@ -36,7 +36,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=p23 lab=vg}
 C {lab_pin.sym} 1180 0 0 0 {name=p24 lab=phi1_b}
 C {lab_pin.sym} 1220 -30 0 1 {name=p25 lab=out}
 C {lab_pin.sym} 1220 0 0 1 {name=p26 lab=vref}
-T {reset pfet, well on vref: 1.5 kOhm at tt, 5 kOhm budget at ss cold} 1240 40 0 0 0.2 0.2 {}
+T {reset pfet, well on vref: 1.2 kOhm at tt, 2.5 kOhm at ss, 1.62 V, 0 C against a 5 kOhm budget} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MBVG L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=p27 lab=cfb_vg}
 C {lab_pin.sym} 1580 0 0 0 {name=p28 lab=range_b}
