@@ -53,4 +53,4 @@ The sum is about 77 CPU minutes, about 10 minutes on 8 cores when the runs sprea
 The pytest tests take about half a minute more. The mismatch runs of the gain bench are the
 largest share.
 
-The last whole CI run, on a clean clone, took 12 minutes on 8 cores and 72 CPU minutes.
+Whole CI runs on a clean clone have taken 11 to 12 minutes on 8 cores, and 65 to 72 CPU minutes.
