@@ -53,4 +53,5 @@ The sum is about 77 CPU minutes, about 10 minutes on 8 cores when the runs sprea
 The pytest tests take about half a minute more. The mismatch runs of the gain bench are the
 largest share.
 
-Whole CI runs on a clean clone have taken 11 to 12 minutes on 8 cores, and 65 to 72 CPU minutes.
+Four whole CI runs on clean clones, made while this table was written, took 10.6 to 14.0 minutes on
+8 cores and 65 to 84 CPU minutes. The spread comes from other work on the machine.
