@@ -54,4 +54,4 @@ The pytest tests take about half a minute more. The mismatch runs of the gain be
 largest share.
 
 Four whole CI runs on clean clones, made while this table was written, took 10.6 to 14.0 minutes on
-8 cores and 65 to 84 CPU minutes. The spread comes from other work on the machine.
+8 cores and 65 to 84 CPU minutes.
