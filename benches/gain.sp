@@ -20,15 +20,23 @@ vline line_src 0 pwl(0 {level_a}
 + {start+2.9*slot} {level_b} {start+2.9*slot+10n} {level_a}
 + {start+5.9*slot} {level_a} {start+5.9*slot+10n} {level_b})
 
+* ADC sampling marker: high from the start of hold to mid-hold, as valid; each reading is
+* taken as it falls, so the instants follow the timing above
+vvalid valid 0 pulse(0 {vdd} {start+2*period} {edge} {edge} {period/2-edge} {slot})
+
 .tran 1n {start+7*slot}
 .control
 run
-meas tran high_a find v(vout) at={1.5e-6 + 1*375e-9 + 312.5e-9}
-meas tran high_b find v(vout) at={1.5e-6 + 2*375e-9 + 312.5e-9}
-meas tran low_a find v(vout) at={1.5e-6 + 5*375e-9 + 312.5e-9}
-meas tran low_b find v(vout) at={1.5e-6 + 6*375e-9 + 312.5e-9}
-let gain_high = (high_a - high_b) / (16 * 0.2)
-let gain_low = (low_a - low_b) / (16 * 0.2)
+meas tran high_a find v(vout) when v(valid)=0.9 fall=2
+meas tran high_b find v(vout) when v(valid)=0.9 fall=3
+meas tran low_a find v(vout) when v(valid)=0.9 fall=6
+meas tran low_b find v(vout) when v(valid)=0.9 fall=7
+meas tran line_high_a find v(line_src) when v(valid)=0.9 fall=2
+meas tran line_high_b find v(line_src) when v(valid)=0.9 fall=3
+meas tran line_low_a find v(line_src) when v(valid)=0.9 fall=6
+meas tran line_low_b find v(line_src) when v(valid)=0.9 fall=7
+let gain_high = (high_a - high_b) / (16 * (line_high_a - line_high_b))
+let gain_low = (low_a - low_b) / (16 * (line_low_a - line_low_b))
 let ratio_value = gain_low / gain_high
 echo "gain_high = $&gain_high"
 echo "gain_low = $&gain_low"

@@ -68,11 +68,11 @@ rnoise_input noise_input 0 1k
 * temperature of the run, read back by the control block
 btemperature temperature 0 v=temper
 
-* the pair: two samples 5 us apart, as in the frame bench. Its variance weights each noise
-* density by 2 (1 - cos(2 pi f T)); the weight used, 2 x^2 / (2 + x^2) with x = 2 pi f T,
-* follows it below 1/T and takes its average of 2 above, where dec 20 points can't follow
-* the ripple. Noise that builds up on the integrating diodes over a longer integration is
-* not included.
+* the pair: two samples 5 us apart, rounded up from the 4.5 to 4.7 us of the frame bench. Its
+* variance weights each noise density by 2 (1 - cos(2 pi f T)); the weight used,
+* 2 x^2 / (2 + x^2) with x = 2 pi f T, follows it below 1/T and takes its average of 2 above,
+* where dec 20 points can't follow the ripple. Noise that builds up on the integrating diodes
+* over a longer integration is not included.
 
 .control
 * scalars kept as variables, because each analysis starts a new plot
@@ -83,14 +83,13 @@ let kelvin = v(temperature) + 273.15
 set vdd_value = "$&vdd_level"
 set range_value = "$&range_level"
 set kelvin_value = "$&kelvin"
-set span_value = 5e-6
+define pair_weight(f) 2 * (2*pi*f*5e-6)^2 / (2 + (2*pi*f*5e-6)^2)
 
 * transfer and hold: OTA, switches, bias and vref noise on the held output
 alter vtransfer dc = $vdd_value
 noise v(vout) vnoise_input dec 20 1k 10G
 setplot noise1
-let weight = 2 * (2*pi*frequency*$span_value)^2 / (2 + (2*pi*frequency*$span_value)^2)
-let pair_v2 = integ(onoise_spectrum^2 * weight)
+let pair_v2 = integ(onoise_spectrum^2 * pair_weight(frequency))
 let held_v2 = pair_v2[length(pair_v2) - 1]
 set held_v2 = "$&held_v2"
 
@@ -99,14 +98,12 @@ alter vtransfer dc = 0
 alter vsample dc = $vdd_value
 noise v(xdut.xintegrator.top0, xdut.xintegrator.bottom0) vnoise_input dec 20 1k 10G
 setplot noise3
-let weight = 2 * (2*pi*frequency*$span_value)^2 / (2 + (2*pi*frequency*$span_value)^2)
-let pair_v2 = integ(onoise_spectrum^2 * weight)
+let pair_v2 = integ(onoise_spectrum^2 * pair_weight(frequency))
 let branch_v2 = pair_v2[length(pair_v2) - 1]
 set branch_v2 = "$&branch_v2"
 noise v(xdut.vref) vnoise_input dec 20 1k 10G
 setplot noise5
-let weight = 2 * (2*pi*frequency*$span_value)^2 / (2 + (2*pi*frequency*$span_value)^2)
-let pair_v2 = integ(onoise_spectrum^2 * weight)
+let pair_v2 = integ(onoise_spectrum^2 * pair_weight(frequency))
 let vref_v2 = pair_v2[length(pair_v2) - 1]
 set vref_v2 = "$&vref_v2"
 

@@ -73,6 +73,10 @@ WAKE lasted two clocks and start passed three synchronizer stages, so the first 
 a release ended up to 1000 ns later, at the limit of the wake row before any settling. WAKE is
 now one clock, with row 0 loaded as WAKE begins, and RESUME two clocks. The first transfer ends
 within 875 ns of the release, and the first signal sample still comes 500 ns or more after it.
+The RTL test of a sleep at the start of a pass keeps its rule: a sleep that begins before the
+pass keeps the frame, one inside it loses the frame. With WAKE a clock shorter, the pulse raised
+four clocks after start now falls 30 ns into the reset pass, so that case expects the frame
+lost. The pulse three clocks after start still falls in WAKE and keeps it.
 
 Noise bench DC paths
 --------------------
