@@ -35,7 +35,7 @@ makes (`signoff run signoff/lucentblock.toml`) at the locked corners: tt (1.8 V,
 | function_typical (frame bench) | 4 mV | 0.43 mV | tt |
 | function (frame bench) | 4 mV | 0.66 mV | ff_hot |
 | inl | 2 mV | 0.64 mV | ff_hot, low range |
-| gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9953 to 2.0033 | every corner |
+| gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9938 to 1.9998 | every corner |
 | settling | 0.5 mV | 0.43 mV | ss_cold, high range |
 | noise (estimate from .noise plus sampled kT/C) | 250 uV | 341 uV, unmet | tt, 70 C, low range |
 | wake | 1000 ns | 838 ns | every corner |
