@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/lucentblock.toml
 
-.PHONY: all deps netlists logic frame test check clean
+.PHONY: all deps netlists logic frame test check clean frame-mismatch crossed
 
 all: deps netlists logic
 
@@ -44,3 +44,18 @@ check: test
 
 clean:
 	rm -rf build spec
+
+# Runs recorded in doc/, outside CI: the frame bench over ten mismatch samples at tt, and
+# the shortest bench of each block at the crossings of the specification's ranges
+frame-mismatch: all
+	signoff sim $(CONFIG) frame --corner tt --samples 10
+
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_rc_low ff_rc_high
+CROSSED_BENCHES := settle loop switches gain inl power wake
+
+crossed: all
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSED_BENCHES); do \
+	    signoff sim crossed/crossed.toml $$bench --corner $$corner --samples 0 || true; \
+	  done; \
+	done

@@ -1,46 +1,39 @@
-wake: power_down released with start pending, into WAKE and into RESUME
+wake: power_down released with start pending, into WAKE and into RESUME, on the whole analog top
 
+.include spice/pixel_array.sp
 .include spice/integrator.sp
+.include spice/lucentblock.sp
 .include benches/logic_fixture.sp
 
-* integrator with its bias and reference; fixed lines make both passes of a frame equal
-xbias vdd 0 iref bias_en vbn vbn_cas vbp vbp_cas bias
-xreference vdd 0 vbn vref reference
-xint vdd 0 vref vout sample transfer range_q vbn vbn_cas vbp vbp_cas
-+ line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14 line15
+* the readout that sleeps, under the sequencer
+xdut vdd 0 iref bias_en pixel_reset sample transfer range_q vout
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ integrator
++ diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15
++ lucentblock
 cadc vout 0 1p
-vline line_src 0 {vdd-1.0}
-rline0 line_src line0 10k
-rline1 line_src line1 10k
-rline2 line_src line2 10k
-rline3 line_src line3 10k
-rline4 line_src line4 10k
-rline5 line_src line5 10k
-rline6 line_src line6 10k
-rline7 line_src line7 10k
-rline8 line_src line8 10k
-rline9 line_src line9 10k
-rline10 line_src line10 10k
-rline11 line_src line11 10k
-rline12 line_src line12 10k
-rline13 line_src line13 10k
-rline14 line_src line14 10k
-rline15 line_src line15 10k
 
-* the logic leaves reset awake, then sleeps 2.6 us before each wake
-* frame 1 wakes into WAKE; its signal pass is the reference
-* frame 2 runs its reset pass awake, then sleeps inside INTEGRATE and wakes into RESUME
-vpower_down power_down_src 0 pwl(0 0 1.0u 0 1.002u {vdd} 3.6u {vdd} 3.602u 0
-+ 15.0u 0 15.002u {vdd} 17.6u {vdd} 17.602u 0)
-vstart start_src 0 pwl(0 0 1.2u 0 1.202u {vdd} 4.6u {vdd} 4.602u 0
-+ 7.6u 0 7.602u {vdd} 8.1u {vdd} 8.102u 0
-+ 11.0u 0 11.002u {vdd} 11.5u {vdd} 11.502u 0
-+ 15.5u 0 15.502u {vdd} 19.0u {vdd} 19.002u 0)
+* a second readout on the same controls that never sleeps: the value each woken transfer
+* should reach
+vrail_reference iref_rail_reference 0 {vdd}
+iref_reference iref_rail_reference iref_reference 10u
+venable_reference enable_reference_src 0 {vdd}
+renable_reference enable_reference_src bias_en_reference 500
+xreference vdd 0 iref_reference bias_en_reference pixel_reset sample transfer range_q vout_reference
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ rdiode0 rdiode1 rdiode2 rdiode3 rdiode4 rdiode5 rdiode6 rdiode7 rdiode8 rdiode9 rdiode10 rdiode11 rdiode12 rdiode13 rdiode14 rdiode15
++ lucentblock
+cadc_reference vout_reference 0 1p
+
+* host: awake out of reset, asleep 6 us with start pending, into WAKE and the reset pass;
+* asleep 6 us again inside INTEGRATE with start pending, into RESUME and the first transfers
+* of the signal pass. Little happens asleep, so long sleeps cost little time.
+vpower_down power_down_src 0 pwl(0 0 0.6u 0 0.602u {vdd} 6.6u {vdd} 6.602u 0
++ 10.4u 0 10.402u {vdd} 16.4u {vdd} 16.402u 0)
+vstart start_src 0 pwl(0 0 1.0u 0 1.002u {vdd} 7.6u {vdd} 7.602u 0
++ 11.0u 0 11.002u {vdd} 17.4u {vdd} 17.402u 0)
 * low range, where the feedback factor is smaller
 vrange range_src 0 0
-* seed 0xACE1 in every frame
+* seed 0xACE1
 vseed0 seed0_src 0 {vdd}
 vseed1 seed1_src 0 0
 vseed2 seed2_src 0 0
@@ -58,14 +51,54 @@ vseed13 seed13_src 0 {vdd}
 vseed14 seed14_src 0 0
 vseed15 seed15_src 0 {vdd}
 
-.tran 1n 21.5u
+* a small steady light, the same on every pixel of both readouts
+iphoto0 diode0 0 0.2n
+iphoto1 diode1 0 0.2n
+iphoto2 diode2 0 0.2n
+iphoto3 diode3 0 0.2n
+iphoto4 diode4 0 0.2n
+iphoto5 diode5 0 0.2n
+iphoto6 diode6 0 0.2n
+iphoto7 diode7 0 0.2n
+iphoto8 diode8 0 0.2n
+iphoto9 diode9 0 0.2n
+iphoto10 diode10 0 0.2n
+iphoto11 diode11 0 0.2n
+iphoto12 diode12 0 0.2n
+iphoto13 diode13 0 0.2n
+iphoto14 diode14 0 0.2n
+iphoto15 diode15 0 0.2n
+iphoto_reference0 rdiode0 0 0.2n
+iphoto_reference1 rdiode1 0 0.2n
+iphoto_reference2 rdiode2 0 0.2n
+iphoto_reference3 rdiode3 0 0.2n
+iphoto_reference4 rdiode4 0 0.2n
+iphoto_reference5 rdiode5 0 0.2n
+iphoto_reference6 rdiode6 0 0.2n
+iphoto_reference7 rdiode7 0 0.2n
+iphoto_reference8 rdiode8 0 0.2n
+iphoto_reference9 rdiode9 0 0.2n
+iphoto_reference10 rdiode10 0 0.2n
+iphoto_reference11 rdiode11 0 0.2n
+iphoto_reference12 rdiode12 0 0.2n
+iphoto_reference13 rdiode13 0 0.2n
+iphoto_reference14 rdiode14 0 0.2n
+iphoto_reference15 rdiode15 0 0.2n
+
+* pixels start just reset: a pixel left dark-saturated at power-up, reset through the
+* co-simulated logic, stalls ngspice's time step (see the design notes)
+.ic v(diode0)={vdd-0.2} v(diode1)={vdd-0.2} v(diode2)={vdd-0.2} v(diode3)={vdd-0.2} v(diode4)={vdd-0.2} v(diode5)={vdd-0.2} v(diode6)={vdd-0.2} v(diode7)={vdd-0.2}
++ v(diode8)={vdd-0.2} v(diode9)={vdd-0.2} v(diode10)={vdd-0.2} v(diode11)={vdd-0.2} v(diode12)={vdd-0.2} v(diode13)={vdd-0.2} v(diode14)={vdd-0.2} v(diode15)={vdd-0.2}
++ v(rdiode0)={vdd-0.2} v(rdiode1)={vdd-0.2} v(rdiode2)={vdd-0.2} v(rdiode3)={vdd-0.2} v(rdiode4)={vdd-0.2} v(rdiode5)={vdd-0.2} v(rdiode6)={vdd-0.2} v(rdiode7)={vdd-0.2}
++ v(rdiode8)={vdd-0.2} v(rdiode9)={vdd-0.2} v(rdiode10)={vdd-0.2} v(rdiode11)={vdd-0.2} v(rdiode12)={vdd-0.2} v(rdiode13)={vdd-0.2} v(rdiode14)={vdd-0.2} v(rdiode15)={vdd-0.2}
+
+.tran 1n 18.0u
 .control
 run
 let vout = v(vout)
+let vout_reference = v(vout_reference)
 let transfer = v(transfer)
-let pass = v(pass)
-let busy = v(busy)
 let power_down = v(power_down)
-write wake.raw vout transfer pass busy power_down
+write wake.raw vout vout_reference transfer power_down
 .endc
 .end

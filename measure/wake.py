@@ -2,10 +2,14 @@
 
 import sys
 
-from measure import edges, passes, rawfile
+from measure import edges, rawfile
 from measure.cli import MeasureError, Parser, figure, run
 
-VECTORS = ["vout", "transfer", "pass", "busy", "power_down"]
+VECTORS = ["vout", "vout_reference", "transfer", "power_down"]
+
+# phi2 opens a little after transfer falls, so the reference's final value is read this long
+# before that edge
+FINAL_LEAD = 2e-9
 
 
 def parser():
@@ -13,8 +17,35 @@ def parser():
     result.add_argument("raw", help="binary raw file of the wake bench")
     result.add_argument("--period", type=float, default=125e-9, help="clock period in s (default 125e-9)")
     result.add_argument("--tolerance-mv", type=float, default=0.5,
-                        help="largest distance from the reference pass, in mV (default 0.5)")
+                        help="largest distance from the reference readout's final value, in mV (default 0.5)")
     return result
+
+
+def woken_transfers(time, transfer, power_down):
+    """Each release of power_down with the transfers that follow it while awake."""
+    rises = edges.rising(time, transfer)
+    falls = edges.falling(time, transfer)
+    releases = edges.falling(time, power_down)
+    sleeps = edges.rising(time, power_down)
+    if len(rises) == 0:
+        raise MeasureError("transfer never rises")
+    if len(releases) == 0:
+        raise MeasureError("power_down is never released")
+
+    woken = []
+    for release in releases:
+        later_sleeps = sleeps[sleeps > release]
+        awake_until = later_sleeps[0] if len(later_sleeps) else time[-1]
+        transfers = []
+        for rise in rises[(rises > release) & (rises < awake_until)]:
+            fall = falls[falls > rise]
+            if len(fall) == 0:
+                raise MeasureError(f"the transfer that rises at {edges.ns(rise)} never ends")
+            transfers.append((float(rise), float(fall[0])))
+        if not transfers:
+            raise MeasureError(f"no transfer follows the release at {edges.ns(release)}")
+        woken.append((float(release), transfers))
+    return woken
 
 
 def measure(args):
@@ -22,49 +53,21 @@ def measure(args):
         raise MeasureError("the period and the tolerance must be positive")
     time, vectors = rawfile.read(args.raw, VECTORS)
 
-    transfers = edges.rising(time, vectors["transfer"])
-    releases = list(edges.falling(time, vectors["power_down"]))
-    if len(transfers) == 0:
-        raise MeasureError("transfer never rises")
-    if not releases:
-        raise MeasureError("power_down is never released")
-
-    frames = passes.frames(passes.split(time, vectors["busy"], vectors["pass"], transfers, "transfer rise"))
-    partner = {}
-    for reset, signal in frames:
-        partner[id(reset)] = signal
-        partner[id(signal)] = reset
-    ordered = [item for frame in frames for item in frame]
-
-    woken = []
-    for index, release in enumerate(releases):
-        following = [item for item in ordered if item.start > release]
-        if not following:
-            raise MeasureError(f"no pass starts after the release at {edges.ns(release)}")
-        if index + 1 < len(releases) and following[0].start > releases[index + 1]:
-            raise MeasureError(f"power_down is released again before a pass follows the release at {edges.ns(release)}")
-        woken.append(following[0])
-
     worst = 0.0
-    for release, item in zip(releases, woken):
-        reference = partner[id(item)]
-        if any(reference is other for other in woken):
-            raise MeasureError(f"both passes of the frame woken at {edges.ns(release)} follow a release")
-        if len(item.instants) != len(reference.instants):
-            raise MeasureError(f"the pass woken at {edges.ns(release)} has {len(item.instants)} transfers "
-                               f"and its reference pass {len(reference.instants)}")
-
+    for release, transfers in woken_transfers(time, vectors["transfer"], vectors["power_down"]):
         wake = None
-        for start, reference_start in zip(item.instants, reference.instants):
-            end = start + args.period
+        for rise, fall in transfers:
+            if fall - rise < args.period:
+                raise MeasureError(f"the transfer at {edges.ns(rise)} is shorter than one period")
+            end = rise + args.period
             value = edges.value_at(time, vectors["vout"], end)
-            target = edges.value_at(time, vectors["vout"], reference_start + args.period)
-            if abs(value - target) <= 1e-3 * args.tolerance_mv:
+            final = edges.value_at(time, vectors["vout_reference"], fall - FINAL_LEAD)
+            if abs(value - final) <= 1e-3 * args.tolerance_mv:
                 wake = end - release
                 break
         if wake is None:
-            raise MeasureError(f"no transfer of the pass woken at {edges.ns(release)} comes within "
-                               f"{args.tolerance_mv} mV of its reference")
+            raise MeasureError(f"no transfer after the release at {edges.ns(release)} comes within "
+                               f"{args.tolerance_mv} mV of the reference readout")
         worst = max(worst, wake)
 
     return [figure("wake_ns", 1e9 * worst, 3)]

@@ -1,4 +1,4 @@
-"""Tests of measure.wake on PWL passes with known wake times."""
+"""Tests of measure.wake on PWL transfers with known wake times."""
 
 import pytest
 
@@ -8,13 +8,13 @@ TOLERANCE = 0.5e-3
 
 
 class Bench:
-    """The wake bench's vectors, written pass by pass in time order."""
+    """The wake bench's vectors, written measurement by measurement in time order."""
 
     def __init__(self, spice):
         self.spice = spice
         Wave = spice.Wave
-        self.vout = Wave(0.9)
-        self.transfer, self.busy, self.number, self.power_down = Wave(0), Wave(0), Wave(0), Wave(spice.vdd)
+        self.vout, self.vout_reference = Wave(0.9), Wave(0.9)
+        self.transfer, self.power_down = Wave(0), Wave(0)
         self.now = 0.0
 
     def release(self, at):
@@ -23,39 +23,40 @@ class Bench:
     def sleep(self, at):
         self.power_down.step(at, self.spice.vdd)
 
-    def add_pass(self, start, number, deviations=(), frame=0):
-        """One pass whose vout at each end of transfer is its reference plus a deviation.
+    def add_pass(self, start, deviations=(), level=0.70):
+        """Eight measurements whose vout at each end of transfer is the reference's final value
+        plus a deviation.
 
-        A deviating pass drifts during hold so that the end of hold tells the
-        opposite story, in case the end of transfer is taken at the wrong edge.
-        Returns the end of transfer of each measurement.
+        The reference is still 1 mV short at the end of transfer and reaches its final value
+        in hold, and a deviating readout drifts in hold to tell the opposite story, in case a
+        value is taken at the wrong edge. Returns the end of transfer of each measurement.
         """
         vdd = self.spice.vdd
-        self.busy.step(start, vdd)
-        self.number.step(start, vdd * number)
         ends = []
         for k in range(MEASUREMENTS):
-            reference = 0.70 - 0.01 * k - 0.03 * frame
+            final = level - 0.01 * k
             deviation = deviations[k] if k < len(deviations) else 0.0
-            drift = 0.0
-            if deviations:
-                drift = -deviation if abs(deviation) > TOLERANCE else 2e-3
+            drift = -deviation if abs(deviation) > TOLERANCE else 2e-3
 
-            sample = start + PERIOD + 3 * k * PERIOD
+            sample = start + 3 * k * PERIOD
             self.transfer.step(sample + PERIOD, vdd)
-            self.vout.hold(sample + PERIOD)
-            self.vout.to(sample + 2 * PERIOD, reference + deviation)
-            self.vout.to(sample + 3 * PERIOD - 10e-9, reference + deviation + drift)
-            self.vout.to(sample + 3 * PERIOD - 5e-9, 0.9)
+            for wave in (self.vout, self.vout_reference):
+                wave.hold(sample + PERIOD)
+            self.vout.to(sample + 2 * PERIOD, final + deviation)
+            self.vout.to(sample + 3 * PERIOD - 10e-9, final + deviation + drift)
+            self.vout_reference.to(sample + 2 * PERIOD, final - 1e-3)
+            self.vout_reference.to(sample + 3 * PERIOD - 10e-9, final)
             self.transfer.step(sample + 3 * PERIOD, 0)
+            for wave in (self.vout, self.vout_reference):
+                wave.hold(sample + 3 * PERIOD + 5e-9)
+                wave.to(sample + 3 * PERIOD + 20e-9, 0.9)
             ends.append(sample + 2 * PERIOD)
-        self.now = start + PERIOD + 3 * MEASUREMENTS * PERIOD + PERIOD
-        self.busy.step(self.now, 0)
+        self.now = start + 3 * MEASUREMENTS * PERIOD
         return ends
 
     def raw(self, name="wake", omit=()):
-        waves = {"vout": self.vout, "transfer": self.transfer, "pass": self.number,
-                 "busy": self.busy, "power_down": self.power_down}
+        waves = {"vout": self.vout, "vout_reference": self.vout_reference, "transfer": self.transfer,
+                 "power_down": self.power_down}
         return self.spice.raw(name, self.now + 300e-9, {node: wave for node, wave in waves.items() if node not in omit})
 
 
@@ -65,26 +66,23 @@ def wake_time(release, ends, deviations):
     return settled[0] - release if settled else None
 
 
-def wake_and_resume(spice, woken_first, woken_second, extra_release=False):
-    """Frame 0 wakes into its reset pass, frame 1 resumes into its signal pass.
+def wake_and_resume(spice, woken_first, woken_second):
+    """A pass woken from sleep, an awake pass, then a pass after a second sleep.
 
     Returns the bench and the wake time of each release, None where no
     transfer settles.
     """
     bench = Bench(spice)
-    first_release = 300e-9
+    bench.sleep(100e-9)
+    first_release = 600e-9
     bench.release(first_release)
-    first_ends = bench.add_pass(first_release + 300e-9, 0, woken_first, frame=0)
-    if extra_release:
-        bench.sleep(bench.now + 200e-9)
-        bench.release(bench.now + 600e-9)
-    bench.add_pass(bench.now + 2e-6, 1, frame=0)
+    first_ends = bench.add_pass(first_release + 250e-9, woken_first)
 
-    bench.add_pass(bench.now + 1e-6, 0, frame=1)
+    bench.add_pass(bench.now + 1e-6)
     bench.sleep(bench.now + 200e-9)
     second_release = bench.now + 1.5e-6
     bench.release(second_release)
-    second_ends = bench.add_pass(second_release + 500e-9, 1, woken_second, frame=1)
+    second_ends = bench.add_pass(second_release + 375e-9, woken_second, level=0.65)
 
     return bench, [wake_time(first_release, first_ends, woken_first), wake_time(second_release, second_ends, woken_second)]
 
@@ -107,7 +105,7 @@ def test_resume_alone(spice, measure):
     bench, times = wake_and_resume(spice, [0.0], [4e-3, 0.6e-3, -0.55e-3, 0.49e-3])
     result = measure("wake", bench.raw())
     assert result.returncode == 0, result.stderr
-    assert 1e9 * times[1] == pytest.approx(500 + 3 * 125 + 3 * 3 * 125)
+    assert 1e9 * times[1] == pytest.approx(375 + 3 * 3 * 125 + 250)
     assert result.figures == pytest.approx({"wake_ns": 1e9 * times[1]}, abs=1e-3)
 
 
@@ -118,11 +116,11 @@ def test_tolerance_option(spice, measure):
 
     result = measure("wake", raw)
     assert result.returncode == 0, result.stderr
-    assert result.figures["wake_ns"] == pytest.approx(300 + 125 + 2 * 3 * 125 + 250, abs=1e-3)
+    assert result.figures["wake_ns"] == pytest.approx(250 + 2 * 3 * 125 + 250, abs=1e-3)
 
     result = measure("wake", raw, "--tolerance-mv", "1.0")
     assert result.returncode == 0, result.stderr
-    assert result.figures["wake_ns"] == pytest.approx(300 + 125 + 3 * 125 + 250, abs=1e-3)
+    assert result.figures["wake_ns"] == pytest.approx(250 + 3 * 125 + 250, abs=1e-3)
 
 
 def test_no_settled_transfer_fails(spice, measure, failed):
@@ -132,32 +130,15 @@ def test_no_settled_transfer_fails(spice, measure, failed):
 
 def test_no_release_fails(spice, measure, failed):
     bench = Bench(spice)
-    bench.power_down = spice.Wave(0)
-    bench.add_pass(300e-9, 0)
-    bench.add_pass(bench.now + 1e-6, 1)
+    bench.add_pass(300e-9)
     failed(measure("wake", bench.raw()))
 
 
-def test_release_without_pass_fails(spice, measure, failed):
+def test_release_without_transfer_fails(spice, measure, failed):
     bench, _ = wake_and_resume(spice, FAST, FAST)
     bench.sleep(bench.now + 200e-9)
     bench.release(bench.now + 400e-9)
     bench.now += 500e-9
-    failed(measure("wake", bench.raw()))
-
-
-def test_two_releases_before_one_pass_fail(spice, measure, failed):
-    bench = Bench(spice)
-    bench.release(200e-9)
-    bench.sleep(400e-9)
-    bench.release(700e-9)
-    bench.add_pass(1e-6, 0, FAST)
-    bench.add_pass(bench.now + 2e-6, 1)
-    failed(measure("wake", bench.raw()))
-
-
-def test_both_passes_woken_fails(spice, measure, failed):
-    bench, _ = wake_and_resume(spice, FAST, FAST, extra_release=True)
     failed(measure("wake", bench.raw()))
 
 
@@ -173,6 +154,7 @@ def test_truncated_raw_fails(spice, measure, failed, drop):
     failed(measure("wake", spice.cut(raw, drop)))
 
 
-def test_missing_vector_fails(spice, measure, failed):
+@pytest.mark.parametrize("vector", ["vout_reference", "transfer"])
+def test_missing_vector_fails(spice, measure, failed, vector):
     bench, _ = wake_and_resume(spice, SLOW, FAST)
-    failed(measure("wake", bench.raw(omit=("busy",))))
+    failed(measure("wake", bench.raw(omit=(vector,))))

@@ -10,12 +10,12 @@ C {iopin.sym} -300 -60 0 0 {name=p3 lab=diode}
 C {ipin.sym} -300 -40 0 0 {name=p4 lab=reset_b}
 C {ipin.sym} -300 -20 0 0 {name=p5 lab=select_b}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=line}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MRESET L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MRESET L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=p7 lab=diode}
 C {lab_pin.sym} -20 0 0 0 {name=p8 lab=reset_b}
 C {lab_pin.sym} 20 -30 0 1 {name=p9 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=p10 lab=vdd}
-T {hard reset to vdd; minimum size keeps its charge kick and drain junction small} 40 40 0 0 0.2 0.2 {}
+T {hard reset to vdd, minimum width for a small charge kick. L=0.35: at ff, 70 C a 0.15 um channel leaks about 0.2 nA into the diode, more than a dim pixel collects; 0.35 um leaks 0.3 pA} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MFOLLOW L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=p11 lab=drain}
 C {lab_pin.sym} 380 0 0 0 {name=p12 lab=diode}
