@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/lucentblock.toml
 
-.PHONY: all deps netlists logic frame test check clean
+.PHONY: all deps netlists logic frame test check clean layout layout-png
 
 all: deps netlists logic
 
@@ -31,6 +31,21 @@ build/logic/lucentblock_logic.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/logic
 	iverilog -g2012 -s lucentblock_logic -o $@ $^
 
+# drawn cells: each adds its GDS to layout and its picture to layout-png
+layout: build/layout/caparray.gds
+
+# Magic waits for input after a script error, so stdin is closed and the GDS checked
+build/layout/caparray.gds: layout/caparray.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/caparray.tcl < /dev/null > build/layout/caparray.log 2>&1
+	@test -s $@
+
+layout-png: doc/caparray.png
+
+doc/caparray.png: build/layout/caparray.gds layout/render_png.py
+	klayout -zz -r layout/render_png.py -rd gds=$< -rd png=$@
+
 # the post script's table of the sixteen pairs is kept in the run folder
 frame: all
 	signoff sim $(CONFIG) frame --corner tt
@@ -39,8 +54,9 @@ frame: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	signoff run $(CONFIG)
+	signoff run signoff/caparray.toml
 
 clean:
 	rm -rf build spec

@@ -155,3 +155,36 @@ followers and vref add anything. That leaves 146 uV for them, where the held noi
 the OTA's, is 174 uV. Halving the OTA's noise power needs about twice its gm, which at the same gm/Id is
 another 380 uA and takes the block to about 1.7 mW against the 1.5 mW limit. The row stays in
 signoff/pending with its best figure.
+
+Capacitor array: Cf_a coupled to Cf_b
+-------------------------------------
+
+The first extraction of the drawn array gave a ratio of 2.009 at tt, with half the margin to
+the 2.02 limit gone before any mismatch. Every unit had its top plate on the left and its
+contact stripe on the right, so in the two Cf rows the top plate of each unit faced the bottom
+plate of its neighbour, which belongs to the other half. These couplings (4 fF from cfa_vg to
+cfb_out and as much from cfb_vg to cfa_out) join Cf in the high range only. Every second
+column is now mirrored, so neighbours face top plate to top plate or stripe to stripe, and the
+out buses lie outermost in the channel. The cross terms fell to about 1 fF and the ratio to
+2.002 to 2.003 over 20 samples at tt.
+
+Capacitor array: Cf read above Cs
+---------------------------------
+
+Magic counts the metal4 of each top plate contact over the metal3 bottom plate as a coupling,
+although the capm plate lies between them: 4.8 fF per unit, on top of what the model already
+gives the unit. It is the same for every unit and cancels in Cs/Cf as long as the wiring adds
+nothing of its own. With the four Cf buses 0.4 um apart, the sidewall coupling of each vg bus
+to its own out bus added 10 fF to each Cf half, so the extracted gain per pixel was 1.3% below
+the schematic's, which at full scale would use most of the 4 mV frame limit. A grounded metal3
+line now runs between each vg bus and its out bus. A Cf unit then carries 4.98 fF between its
+plates against 4.84 fF for a Cs unit, and the array's gain is 0.13% low in the low range and
+0.26% low in the high range.
+
+Ratio bench: values lost between runs
+-------------------------------------
+
+The ratio bench runs ``.ac`` twice, once per range connection, with ``alter`` between the
+runs. The second run opens a new plot, and the low-range capacitance computed with ``let``
+after the first run was no longer found, so every run failed. The figure is now carried in a
+``set`` variable, which outlives the plot.

@@ -26,7 +26,7 @@ xbranch15 vdd vss line15 vref vg top15 bottom15 sel15 phi1 phi1_b phi1e_b phi2 p
 xcaps
 + top0 bottom0 top1 bottom1 top2 bottom2 top3 bottom3 top4 bottom4 top5 bottom5 top6 bottom6 top7 bottom7
 + top8 bottom8 top9 bottom9 top10 bottom10 top11 bottom11 top12 bottom12 top13 bottom13 top14 bottom14 top15 bottom15
-+ vg vout cfb_vg cfb_out caparray
++ vg vout cfb_vg cfb_out vss caparray
 
 xfeedback vdd vss vg vout vref phi1 phi1_b range_q cfb_vg cfb_out feedback
 * loop probe: a zero-volt source where the loop bench breaks the loop at the OTA input

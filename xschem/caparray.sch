@@ -40,6 +40,8 @@ C {iopin.sym} -300 540 0 0 {name=p33 lab=cfa_vg}
 C {iopin.sym} -300 560 0 0 {name=p34 lab=cfa_out}
 C {iopin.sym} -300 580 0 0 {name=p35 lab=cfb_vg}
 C {iopin.sym} -300 600 0 0 {name=p36 lab=cfb_out}
+C {iopin.sym} -300 640 0 0 {name=p101 lab=vss}
+T {vss ties the dummy ring of the drawn array} -260 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS0 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=p37 lab=bottom0}
 C {lab_pin.sym} 0 30 0 1 {name=p38 lab=top0}

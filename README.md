@@ -68,11 +68,16 @@ specification's locked limits in signoff/lucentblock.limits.toml. Its last line 
 and only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending it ends in
 `SIGNOFF OPEN`.
 
+The capacitor array is drawn in Magic (layout/caparray.tcl, `make layout`) and signed off alone
+by `signoff run signoff/caparray.toml`: DRC, LVS, extraction and the gain ratio of the
+extracted array. doc/caparray.png is drawn from the built GDS by `make layout-png`.
+
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: pixel, line_sink, reference, bias, ota, caparray, branch, feedback, phases |
+| layout/ | Magic Tcl of the drawn cells, and the script that renders a built cell to PNG |
 | spice/ | levels above the leaves: pixel_array, integrator, lucentblock, and the d_cosim wrapper of the logic |
 | rtl/ | sequencer, lfsr16 and their small cells, SystemVerilog |
 | benches/ | ngspice decks, one per bench, and their shared fixtures |
