@@ -40,42 +40,59 @@ rselect13 select_src sel13 500
 rselect14 select_src sel14 500
 rselect15 select_src sel15 500
 
-* DC paths that a held circuit lacks, through 1 GH inductors that are open above 1 kHz
-* and add no noise: the integrating diodes, and the summing node tied to the output at DC
+* DC paths that a held circuit lacks: the integrating diodes, and the summing node tied to the
+* output. The 10 TH inductors carry DC, add no noise and are open from 1 Hz, below the 10 Hz
+* start of the analyses.
 vdiode_level diode_level 0 {vdd-0.05}
-ldiode0 diode0 diode_level 1G
-ldiode1 diode1 diode_level 1G
-ldiode2 diode2 diode_level 1G
-ldiode3 diode3 diode_level 1G
-ldiode4 diode4 diode_level 1G
-ldiode5 diode5 diode_level 1G
-ldiode6 diode6 diode_level 1G
-ldiode7 diode7 diode_level 1G
-ldiode8 diode8 diode_level 1G
-ldiode9 diode9 diode_level 1G
-ldiode10 diode10 diode_level 1G
-ldiode11 diode11 diode_level 1G
-ldiode12 diode12 diode_level 1G
-ldiode13 diode13 diode_level 1G
-ldiode14 diode14 diode_level 1G
-ldiode15 diode15 diode_level 1G
-lsumming xdut.xintegrator.vg vout 1G
+ldiode0 diode0 diode_level 10T
+ldiode1 diode1 diode_level 10T
+ldiode2 diode2 diode_level 10T
+ldiode3 diode3 diode_level 10T
+ldiode4 diode4 diode_level 10T
+ldiode5 diode5 diode_level 10T
+ldiode6 diode6 diode_level 10T
+ldiode7 diode7 diode_level 10T
+ldiode8 diode8 diode_level 10T
+ldiode9 diode9 diode_level 10T
+ldiode10 diode10 diode_level 10T
+ldiode11 diode11 diode_level 10T
+ldiode12 diode12 diode_level 10T
+ldiode13 diode13 diode_level 10T
+ldiode14 diode14 diode_level 10T
+ldiode15 diode15 diode_level 10T
+lsumming xdut.xintegrator.vg vout 10T
 
 * noise input reference, needed by the noise command only
 vnoise_input noise_input 0 dc 0 ac 1
 rnoise_input noise_input 0 1k
 
+* sum of the sixteen branch voltages as phi1e opens, a noiseless probe
+bbranches branches 0 v =
++ v(xdut.xintegrator.top0) - v(xdut.xintegrator.bottom0) + v(xdut.xintegrator.top1) - v(xdut.xintegrator.bottom1)
++ + v(xdut.xintegrator.top2) - v(xdut.xintegrator.bottom2) + v(xdut.xintegrator.top3) - v(xdut.xintegrator.bottom3)
++ + v(xdut.xintegrator.top4) - v(xdut.xintegrator.bottom4) + v(xdut.xintegrator.top5) - v(xdut.xintegrator.bottom5)
++ + v(xdut.xintegrator.top6) - v(xdut.xintegrator.bottom6) + v(xdut.xintegrator.top7) - v(xdut.xintegrator.bottom7)
++ + v(xdut.xintegrator.top8) - v(xdut.xintegrator.bottom8) + v(xdut.xintegrator.top9) - v(xdut.xintegrator.bottom9)
++ + v(xdut.xintegrator.top10) - v(xdut.xintegrator.bottom10) + v(xdut.xintegrator.top11) - v(xdut.xintegrator.bottom11)
++ + v(xdut.xintegrator.top12) - v(xdut.xintegrator.bottom12) + v(xdut.xintegrator.top13) - v(xdut.xintegrator.bottom13)
++ + v(xdut.xintegrator.top14) - v(xdut.xintegrator.bottom14) + v(xdut.xintegrator.top15) - v(xdut.xintegrator.bottom15)
+
+* held output from the sample: (Cs/Cf) times that sum, less (Cp/Cf) times vg, whose charge on Cp
+* the transfer also moves. The gains are DC sources set once Cf and Cp are measured, so the
+* product with them is linear in the noise analysis.
+vsampled_gain sampled_gain 0 0
+vmemory_gain memory_gain 0 0
+bsampled sampled 0 v = v(sampled_gain) * v(branches) - v(memory_gain) * v(xdut.xintegrator.vg)
+
+* shared sources: currents into vref and vbn, driven in their own .ac only
+iprobe_vref 0 xdut.vref dc 0 ac 0
+iprobe_vbn 0 xdut.vbn dc 0 ac 0
+iprobe_vg 0 xdut.xintegrator.vg dc 0 ac 0
+
 * temperature of the run, read back by the control block
 btemperature temperature 0 v=temper
 
-* the pair: two samples 5 us apart, rounded up from the 4.5 to 4.7 us of the frame bench. Its
-* variance weights each noise density by 2 (1 - cos(2 pi f T)); the weight used,
-* 2 x^2 / (2 + x^2) with x = 2 pi f T, follows it below 1/T and takes its average of 2 above,
-* where dec 20 points can't follow the ripple. Noise that builds up on the integrating diodes
-* over a longer integration is not included.
-
 .control
-* scalars kept as variables, because each analysis starts a new plot
 op
 let vdd_level = v(vdd)
 let range_level = v(range_src) / vdd_level
@@ -83,46 +100,61 @@ let kelvin = v(temperature) + 273.15
 set vdd_value = "$&vdd_level"
 set range_value = "$&range_level"
 set kelvin_value = "$&kelvin"
-define pair_weight(f) 2 * (2*pi*f*5e-6)^2 / (2 + (2*pi*f*5e-6)^2)
 
-* transfer and hold: OTA, switches, bias and vref noise on the held output
+* transfer: the held output
 alter vtransfer dc = $vdd_value
-noise v(vout) vnoise_input dec 20 1k 10G
-setplot noise1
-let pair_v2 = integ(onoise_spectrum^2 * pair_weight(frequency))
-let held_v2 = pair_v2[length(pair_v2) - 1]
-set held_v2 = "$&held_v2"
+noise v(vout) vnoise_input dec 20 10 10G 1
+setplot previous
+write noise_held.raw
 
-* sample: the charge that each Cs freezes at phi1e is Cs (line - vref)
+* transfer: Cf from a current into vg, Cp from the gain 1 + Cp/Cf from vref to vout
+alter @iprobe_vg[acmag] = 1
+ac lin 1 1k 1k
+let cf = 1 / (2*pi*frequency * imag(v(vout)))
+set cf_value = "$&cf"
+alter @iprobe_vg[acmag] = 0
+alter @iprobe_vref[acmag] = 1
+ac dec 20 10 10G
+write response_vref_held.raw v(vout) v(xdut.vref)
+let cp = $cf_value * (real(v(vout)[0] / v(xdut.vref)[0]) - 1)
+let sampled_gain = 100f / $cf_value
+let memory_gain = cp / $cf_value
+alter @iprobe_vref[acmag] = 0
+echo "kelvin $kelvin_value" > noise_circuit.txt
+echo "range_high $range_value" >> noise_circuit.txt
+echo "cs 100e-15" >> noise_circuit.txt
+echo "cf $cf_value" >> noise_circuit.txt
+echo "cp $&cp" >> noise_circuit.txt
+alter vsampled_gain dc = $&sampled_gain
+alter vmemory_gain dc = $&memory_gain
+
+* transfer: the held output's response to vbn and to the OTA's input
+alter @iprobe_vbn[acmag] = 1
+ac dec 20 10 10G
+write response_vbn_held.raw v(vout) v(xdut.vbn)
+alter @iprobe_vbn[acmag] = 0
+alter @v.xdut.xintegrator.vloop[acmag] = 1
+ac dec 20 10 10G
+write response_ota_held.raw v(vout)
+alter @v.xdut.xintegrator.vloop[acmag] = 0
+
+* sample: the held output's part from the sample, and its response to the same sources
 alter vtransfer dc = 0
 alter vsample dc = $vdd_value
-noise v(xdut.xintegrator.top0, xdut.xintegrator.bottom0) vnoise_input dec 20 1k 10G
-setplot noise3
-let pair_v2 = integ(onoise_spectrum^2 * pair_weight(frequency))
-let branch_v2 = pair_v2[length(pair_v2) - 1]
-set branch_v2 = "$&branch_v2"
-noise v(xdut.vref) vnoise_input dec 20 1k 10G
-setplot noise5
-let pair_v2 = integ(onoise_spectrum^2 * pair_weight(frequency))
-let vref_v2 = pair_v2[length(pair_v2) - 1]
-set vref_v2 = "$&vref_v2"
-
-* the pair: the sixteen line terms add in power, the shared vref term in amplitude, and the
-* Cf reset freezes kT (Cf + Cp), Cp at its 0.4 pF bound, fresh in each sample
-let cf = 0.8e-12 + 0.8e-12 * $range_value
-let gain = 100e-15 / cf
-let line_v2 = $branch_v2 - $vref_v2
-let sampled_v2 = gain^2 * (16 * line_v2 + 256 * $vref_v2)
-let reset_v2 = 2 * 1.380649e-23 * $kelvin_value * (cf + 0.4e-12) / cf^2
-let total_v2 = $held_v2 + sampled_v2 + reset_v2
-let held_uv = sqrt($held_v2) * 1e6
-let sampled_uv = sqrt(sampled_v2) * 1e6
-let reset_uv = sqrt(reset_v2) * 1e6
-let noise_uv = sqrt(total_v2) * 1e6
-echo "held_uv = $&held_uv"
-echo "sampled_uv = $&sampled_uv"
-echo "reset_uv = $&reset_uv"
-echo "noise_uv = $&noise_uv"
-echo "note: pair noise estimated from .noise (1 kHz to 10 GHz) plus sampled kT/C, not a periodic noise analysis"
+noise v(sampled) vnoise_input dec 20 10 10G 1
+setplot previous
+write noise_sampled.raw
+alter @iprobe_vref[acmag] = 1
+ac dec 20 10 10G
+write response_vref_sample.raw v(sampled) v(xdut.vref)
+alter @iprobe_vref[acmag] = 0
+alter @iprobe_vbn[acmag] = 1
+ac dec 20 10 10G
+write response_vbn_sample.raw v(sampled) v(xdut.vbn)
+alter @iprobe_vbn[acmag] = 0
+alter @v.xdut.xintegrator.vloop[acmag] = 1
+ac dec 20 10 10G
+write response_ota_sample.raw v(sampled)
+alter @v.xdut.xintegrator.vloop[acmag] = 0
 .endc
 .end
