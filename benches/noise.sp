@@ -101,13 +101,21 @@ set vdd_value = "$&vdd_level"
 set range_value = "$&range_level"
 set kelvin_value = "$&kelvin"
 
+* both phases off, as the reset opens: the summing node's Cp from the gain 1 + Cp/Cf from
+* vref to vout, at 1 kHz where the floating plates' leakage plays no part
+alter @iprobe_vref[acmag] = 1
+ac lin 1 1k 1k
+let reset_gain = real(v(vout) / v(xdut.vref))
+set reset_gain_value = "$&reset_gain"
+alter @iprobe_vref[acmag] = 0
+
 * transfer: the held output
 alter vtransfer dc = $vdd_value
 noise v(vout) vnoise_input dec 20 10 10G 1
 setplot previous
 write noise_held.raw
 
-* transfer: Cf from a current into vg, Cp from the gain 1 + Cp/Cf from vref to vout
+* transfer: Cf from a current into vg, and the summing node's Cp with the bottom plates on it
 alter @iprobe_vg[acmag] = 1
 ac lin 1 1k 1k
 let cf = 1 / (2*pi*frequency * imag(v(vout)))
@@ -125,6 +133,8 @@ echo "range_high $range_value" >> noise_circuit.txt
 echo "cs 100e-15" >> noise_circuit.txt
 echo "cf $cf_value" >> noise_circuit.txt
 echo "cp $&cp" >> noise_circuit.txt
+let cp_reset = $cf_value * ($reset_gain_value - 1)
+echo "cp_reset $&cp_reset" >> noise_circuit.txt
 alter vsampled_gain dc = $&sampled_gain
 alter vmemory_gain dc = $&memory_gain
 

@@ -21,7 +21,7 @@ NOISE_FILES = ["held", "sampled"]
 # Shared sources: name, instance prefix of their devices, and the node their .ac drives
 SOURCES = [("vref", "xdut.xpixels.xreference.", "vref"), ("bias", "xdut.xbias.", "vbn"),
            ("ota", "xdut.xintegrator.xota.", "ota")]
-CIRCUIT_KEYS = ["kelvin", "range_high", "cs", "cf", "cp"]
+CIRCUIT_KEYS = ["kelvin", "range_high", "cs", "cf", "cp", "cp_reset"]
 # Interpolated points between two of the bench's, so that the integration follows
 # the densities' slopes and the responses' phase
 REFINE = 8
@@ -136,7 +136,7 @@ def read_circuit(path):
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
     if not (200 < values["kelvin"] < 500) or values["range_high"] not in (0.0, 1.0) \
-            or not all(0 < values[key] < 1e-11 for key in ["cs", "cf", "cp"]):
+            or not all(0 < values[key] < 1e-11 for key in ["cs", "cf", "cp", "cp_reset"]):
         raise MeasureError(f"{path} holds a value out of its range")
     return values
 
@@ -298,7 +298,8 @@ class Pair:
 
         if len(spectra["sampled"].frequency) != len(grid) or np.any(np.abs(spectra["sampled"].frequency / grid - 1) > 1e-9):
             raise MeasureError("the two noise runs are not on one frequency grid")
-        self.kelvin, self.cs, self.cf, self.cp = (circuit[key] for key in ["kelvin", "cs", "cf", "cp"])
+        self.kelvin, self.cs, self.cf = circuit["kelvin"], circuit["cs"], circuit["cf"]
+        self.cp, self.cp_reset = circuit["cp"], circuit["cp_reset"]
         self.delay = delay
 
         def refined(spectrum):
@@ -358,7 +359,8 @@ class Pair:
             for path, density in source.devices.items():
                 result[key][path] = float(np.dot(density, weight))
 
-        reset = 2 * BOLTZMANN * self.kelvin * (self.cf + self.cp) / self.cf ** 2
+        # kT (Cf + Cp) of charge as the reset opens, on the summing node without the bottom plates
+        reset = 2 * BOLTZMANN * self.kelvin * (self.cf + self.cp_reset) / self.cf ** 2
         return result, reset
 
 
@@ -404,7 +406,7 @@ def measure(args):
     pair = Pair(args.folder, args.delay)
 
     lines = [figure("cf_ff", 1e15 * pair.cf, 2), figure("cp_ff", 1e15 * pair.cp, 2),
-             figure("vref_step_gain", pair.vref_step, 4)]
+             figure("cp_reset_ff", 1e15 * pair.cp_reset, 2), figure("vref_step_gain", pair.vref_step, 4)]
     totals, notes = [], []
     for spacing in spacings:
         name = label(spacing)
@@ -414,19 +416,20 @@ def measure(args):
             power = sum(terms[term].values())
             total += power
             lines.append(figure(f"{term}_{name}_uv", uv(power), 2))
-            notes.append(f"{term}, pair {name} apart: {leaders(terms[term], args.contributors)}")
+            notes.append(f"{term} contributors, pair {name} apart: {leaders(terms[term], args.contributors)}")
         lines.append(figure(f"pair_{name}_uv", uv(total), 2))
         lines.append(figure(f"dark_{name}_uv", uv(sum(terms["dark"].values())), 2))
-        notes.append(f"dark, pair {name} apart: {leaders(terms['dark'], args.contributors)}")
+        notes.append(f"dark contributors, pair {name} apart: {leaders(terms['dark'], args.contributors)}")
         totals.append((spacing, uv(total)))
     lines.append(figure("reset_uv", uv(reset), 2))
 
     spacing, worst = largest(totals)
     lines.append(figure("noise_uv", worst, 2))
-    lines += [f"note: {note}" for note in notes]
-    lines.append(f"note: noise_uv is the pair {label(spacing)} apart. The dark_* figures are the photodiodes' "
-                 "own shot noise (dark current and the reset pfet's off current) over the pair, the pixels' "
-                 "dark-current noise, and are left out of noise_uv")
+    lines += [f"largest {note}" for note in notes]
+    lines.append(f"note: noise_uv is the pair {label(spacing)} apart, estimated from .noise and .ac in the sample "
+                 "and transfer states (10 Hz to 10 GHz) plus the Cf reset's kT/C, not a periodic noise analysis. "
+                 "The dark_* figures, the photodiodes' own shot noise (dark current and the reset pfet's off "
+                 "current), are the pixels' dark-current noise and are left out of noise_uv")
     return lines
 
 

@@ -10,6 +10,7 @@ from measure import noise
 DELAY = 187.5e-9
 CS = 100e-15
 CP = 0.4e-12
+CP_RESET = 0.25e-12
 KELVIN = 300.0
 GRID = 10 ** (1 + np.arange(181) / 20)
 
@@ -170,7 +171,7 @@ class Bench:
         self.held = held or {OTA: 4e-17 * flat, SWITCH: 1e-17 * flat, REPLICA: 1e-17 * flat, BIAS: 1e-17 * flat}
         self.sampled = sampled or {FOLLOWER: 2e-17 * flat, DIODE: 1e-17 * flat, PIXEL_RESET: 1e-17 * flat,
                                    RESET: 1e-17 * flat, REPLICA: 4e-17 * flat, BIAS: tiny, OTA: 1e-18 * flat}
-        self.circuit = {"kelvin": KELVIN, "range_high": range_high, "cs": CS, "cf": cf, "cp": CP}
+        self.circuit = {"kelvin": KELVIN, "range_high": range_high, "cs": CS, "cf": cf, "cp": CP, "cp_reset": CP_RESET}
         impedance = 100.0 * flat
         self.responses = {
             "vref_held": (["vout", "v(xdut.vref)"], [(1 + CP / cf) * impedance, impedance]),
@@ -221,7 +222,7 @@ def test_bench_terms(tmp_path, measure):
         held_power = 1e-17 * pair + source * 12.5 * pair
         assert figures[f"held_{label}_uv"] == pytest.approx(1e6 * math.sqrt(held_power), rel=2e-3)
 
-    reset = 2 * 1.380649e-23 * KELVIN * (0.8e-12 + CP) / 0.8e-12 ** 2
+    reset = 2 * 1.380649e-23 * KELVIN * (0.8e-12 + CP_RESET) / 0.8e-12 ** 2
     assert figures["reset_uv"] == pytest.approx(1e6 * math.sqrt(reset), abs=0.01)
     assert figures["cp_ff"] == pytest.approx(400, abs=0.01)
     terms = ["sampled_1ms_uv", "held_1ms_uv", "vref_1ms_uv", "bias_1ms_uv", "reset_uv"]
@@ -275,7 +276,7 @@ def test_truncated_file_fails(tmp_path, measure, failed, name, drop):
 
 def test_garbled_circuit_file_fails(tmp_path, measure, failed):
     folder = Bench(tmp_path).write()
-    (folder / "noise_circuit.txt").write_text("kelvin 300\nrange_high 0\ncs 1e-13\ncf 8e-13\ncp\n")
+    (folder / "noise_circuit.txt").write_text("kelvin 300\nrange_high 0\ncs 1e-13\ncf 8e-13\ncp 4e-13\ncp_reset\n")
     failed(measure("noise", folder))
 
 
