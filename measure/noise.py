@@ -392,7 +392,8 @@ def parser():
     result = Parser(prog="python3 -m measure.noise", description="Correlated-pair noise from the noise bench's output.")
     result.add_argument("folder", help="folder of the noise bench's run")
     result.add_argument("--spacing", type=float, action="append",
-                        help="time between the two samples of a pair in s, repeatable (default 5e-6 and 1e-3)")
+                        help="time between the two samples of a pair in s, repeatable (default 5e-6, as in "
+                             "the frame bench, and 1e-3, one integration in use)")
     result.add_argument("--delay", type=float, default=187.5e-9,
                         help="phi1e opening to the fall of valid in s (default 187.5e-9)")
     result.add_argument("--contributors", type=int, default=3, help="devices named for each term (default 3)")
