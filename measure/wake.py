@@ -22,7 +22,11 @@ def parser():
 
 
 def woken_transfers(time, transfer, power_down):
-    """Each release of power_down with the transfers that follow it while awake."""
+    """Each release of power_down with the transfers that rise after it while awake.
+
+    Each transfer is its rise and its fall, or None for a transfer still running when
+    the run ends.
+    """
     rises = edges.rising(time, transfer)
     falls = edges.falling(time, transfer)
     releases = edges.falling(time, power_down)
@@ -39,9 +43,7 @@ def woken_transfers(time, transfer, power_down):
         transfers = []
         for rise in rises[(rises > release) & (rises < awake_until)]:
             fall = falls[falls > rise]
-            if len(fall) == 0:
-                raise MeasureError(f"the transfer that rises at {edges.ns(rise)} never ends")
-            transfers.append((float(rise), float(fall[0])))
+            transfers.append((float(rise), float(fall[0]) if len(fall) else None))
         if not transfers:
             raise MeasureError(f"no transfer follows the release at {edges.ns(release)}")
         woken.append((float(release), transfers))
@@ -57,6 +59,9 @@ def measure(args):
     for release, transfers in woken_transfers(time, vectors["transfer"], vectors["power_down"]):
         wake = None
         for rise, fall in transfers:
+            if fall is None:
+                raise MeasureError(f"the run ends inside the transfer at {edges.ns(rise)}, before any transfer "
+                                   f"after the release at {edges.ns(release)} comes within {args.tolerance_mv} mV")
             if fall - rise < args.period:
                 raise MeasureError(f"the transfer at {edges.ns(rise)} is shorter than one period")
             end = rise + args.period

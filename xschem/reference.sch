@@ -13,7 +13,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=p9 lab=drain}
 C {lab_pin.sym} 380 0 0 0 {name=p10 lab=vdd}
 C {lab_pin.sym} 420 30 0 1 {name=p11 lab=vref}
 C {lab_pin.sym} 420 0 0 1 {name=p12 lab=vss}
-T {ten pixel followers, each a pixel-size instance: same Vgs at ten times the current. Gates on vdd, the level of a pixel in hard reset; a held-on reset switch there only added its channel noise to vref} 440 40 0 0 0.2 0.2 {}
+T {twenty pixel followers, each a pixel-size instance: same Vgs at twenty times the current, so vref recovers from the transfer's charge dump within the phase at ss, 1.62 V, 70 C. Gates on vdd, the level of a pixel in hard reset; a held-on reset switch there only added its channel noise to vref} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MFOLLOW1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=p13 lab=drain}
 C {lab_pin.sym} 780 0 0 0 {name=p14 lab=vdd}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 420 490 0 1 {name=p89 lab=vref}
 C {lab_pin.sym} 380 520 0 0 {name=p90 lab=vbn}
 C {lab_pin.sym} 420 550 0 1 {name=p91 lab=vss}
 C {lab_pin.sym} 420 520 0 1 {name=p92 lab=vss}
-T {ten line sinks: 50 uA} 440 560 0 0 0.2 0.2 {}
+T {twenty line sinks: 100 uA} 440 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=MSINK1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 490 0 1 {name=p93 lab=vref}
 C {lab_pin.sym} 780 520 0 0 {name=p94 lab=vbn}
@@ -207,3 +207,153 @@ C {lab_pin.sym} 3620 750 0 1 {name=p161 lab=vss}
 C {lab_pin.sym} 3580 780 0 0 {name=p162 lab=vref}
 C {lab_pin.sym} 3620 810 0 1 {name=p163 lab=vss}
 C {lab_pin.sym} 3620 780 0 1 {name=p164 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=MFOLLOW10 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=p165 lab=drain}
+C {lab_pin.sym} 380 1200 0 0 {name=p166 lab=vdd}
+C {lab_pin.sym} 420 1230 0 1 {name=p167 lab=vref}
+C {lab_pin.sym} 420 1200 0 1 {name=p168 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=MFOLLOW11 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=p169 lab=drain}
+C {lab_pin.sym} 780 1200 0 0 {name=p170 lab=vdd}
+C {lab_pin.sym} 820 1230 0 1 {name=p171 lab=vref}
+C {lab_pin.sym} 820 1200 0 1 {name=p172 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MFOLLOW12 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=p173 lab=drain}
+C {lab_pin.sym} 1180 1200 0 0 {name=p174 lab=vdd}
+C {lab_pin.sym} 1220 1230 0 1 {name=p175 lab=vref}
+C {lab_pin.sym} 1220 1200 0 1 {name=p176 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MFOLLOW13 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=p177 lab=drain}
+C {lab_pin.sym} 1580 1200 0 0 {name=p178 lab=vdd}
+C {lab_pin.sym} 1620 1230 0 1 {name=p179 lab=vref}
+C {lab_pin.sym} 1620 1200 0 1 {name=p180 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1200 0 0 {name=MFOLLOW14 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=p181 lab=drain}
+C {lab_pin.sym} 1980 1200 0 0 {name=p182 lab=vdd}
+C {lab_pin.sym} 2020 1230 0 1 {name=p183 lab=vref}
+C {lab_pin.sym} 2020 1200 0 1 {name=p184 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=MFOLLOW15 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 1 {name=p185 lab=drain}
+C {lab_pin.sym} 2380 1200 0 0 {name=p186 lab=vdd}
+C {lab_pin.sym} 2420 1230 0 1 {name=p187 lab=vref}
+C {lab_pin.sym} 2420 1200 0 1 {name=p188 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1200 0 0 {name=MFOLLOW16 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 1170 0 1 {name=p189 lab=drain}
+C {lab_pin.sym} 2780 1200 0 0 {name=p190 lab=vdd}
+C {lab_pin.sym} 2820 1230 0 1 {name=p191 lab=vref}
+C {lab_pin.sym} 2820 1200 0 1 {name=p192 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 1200 0 0 {name=MFOLLOW17 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 1170 0 1 {name=p193 lab=drain}
+C {lab_pin.sym} 3180 1200 0 0 {name=p194 lab=vdd}
+C {lab_pin.sym} 3220 1230 0 1 {name=p195 lab=vref}
+C {lab_pin.sym} 3220 1200 0 1 {name=p196 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 1200 0 0 {name=MFOLLOW18 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 1170 0 1 {name=p197 lab=drain}
+C {lab_pin.sym} 3580 1200 0 0 {name=p198 lab=vdd}
+C {lab_pin.sym} 3620 1230 0 1 {name=p199 lab=vref}
+C {lab_pin.sym} 3620 1200 0 1 {name=p200 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1460 0 0 {name=MFOLLOW19 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=p201 lab=drain}
+C {lab_pin.sym} -20 1460 0 0 {name=p202 lab=vdd}
+C {lab_pin.sym} 20 1490 0 1 {name=p203 lab=vref}
+C {lab_pin.sym} 20 1460 0 1 {name=p204 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1460 0 0 {name=MSELECT10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1490 0 1 {name=p205 lab=drain}
+C {lab_pin.sym} 380 1460 0 0 {name=p206 lab=vss}
+C {lab_pin.sym} 420 1430 0 1 {name=p207 lab=vdd}
+C {lab_pin.sym} 420 1460 0 1 {name=p208 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1460 0 0 {name=MSELECT11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1490 0 1 {name=p209 lab=drain}
+C {lab_pin.sym} 780 1460 0 0 {name=p210 lab=vss}
+C {lab_pin.sym} 820 1430 0 1 {name=p211 lab=vdd}
+C {lab_pin.sym} 820 1460 0 1 {name=p212 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1460 0 0 {name=MSELECT12 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1490 0 1 {name=p213 lab=drain}
+C {lab_pin.sym} 1180 1460 0 0 {name=p214 lab=vss}
+C {lab_pin.sym} 1220 1430 0 1 {name=p215 lab=vdd}
+C {lab_pin.sym} 1220 1460 0 1 {name=p216 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1460 0 0 {name=MSELECT13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1490 0 1 {name=p217 lab=drain}
+C {lab_pin.sym} 1580 1460 0 0 {name=p218 lab=vss}
+C {lab_pin.sym} 1620 1430 0 1 {name=p219 lab=vdd}
+C {lab_pin.sym} 1620 1460 0 1 {name=p220 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1460 0 0 {name=MSELECT14 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1490 0 1 {name=p221 lab=drain}
+C {lab_pin.sym} 1980 1460 0 0 {name=p222 lab=vss}
+C {lab_pin.sym} 2020 1430 0 1 {name=p223 lab=vdd}
+C {lab_pin.sym} 2020 1460 0 1 {name=p224 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1460 0 0 {name=MSELECT15 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1490 0 1 {name=p225 lab=drain}
+C {lab_pin.sym} 2380 1460 0 0 {name=p226 lab=vss}
+C {lab_pin.sym} 2420 1430 0 1 {name=p227 lab=vdd}
+C {lab_pin.sym} 2420 1460 0 1 {name=p228 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1460 0 0 {name=MSELECT16 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1490 0 1 {name=p229 lab=drain}
+C {lab_pin.sym} 2780 1460 0 0 {name=p230 lab=vss}
+C {lab_pin.sym} 2820 1430 0 1 {name=p231 lab=vdd}
+C {lab_pin.sym} 2820 1460 0 1 {name=p232 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1460 0 0 {name=MSELECT17 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1490 0 1 {name=p233 lab=drain}
+C {lab_pin.sym} 3180 1460 0 0 {name=p234 lab=vss}
+C {lab_pin.sym} 3220 1430 0 1 {name=p235 lab=vdd}
+C {lab_pin.sym} 3220 1460 0 1 {name=p236 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1460 0 0 {name=MSELECT18 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 1490 0 1 {name=p237 lab=drain}
+C {lab_pin.sym} 3580 1460 0 0 {name=p238 lab=vss}
+C {lab_pin.sym} 3620 1430 0 1 {name=p239 lab=vdd}
+C {lab_pin.sym} 3620 1460 0 1 {name=p240 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1720 0 0 {name=MSELECT19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1750 0 1 {name=p241 lab=drain}
+C {lab_pin.sym} -20 1720 0 0 {name=p242 lab=vss}
+C {lab_pin.sym} 20 1690 0 1 {name=p243 lab=vdd}
+C {lab_pin.sym} 20 1720 0 1 {name=p244 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1720 0 0 {name=MSINK10 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1690 0 1 {name=p245 lab=vref}
+C {lab_pin.sym} 380 1720 0 0 {name=p246 lab=vbn}
+C {lab_pin.sym} 420 1750 0 1 {name=p247 lab=vss}
+C {lab_pin.sym} 420 1720 0 1 {name=p248 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1720 0 0 {name=MSINK11 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1690 0 1 {name=p249 lab=vref}
+C {lab_pin.sym} 780 1720 0 0 {name=p250 lab=vbn}
+C {lab_pin.sym} 820 1750 0 1 {name=p251 lab=vss}
+C {lab_pin.sym} 820 1720 0 1 {name=p252 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1720 0 0 {name=MSINK12 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1690 0 1 {name=p253 lab=vref}
+C {lab_pin.sym} 1180 1720 0 0 {name=p254 lab=vbn}
+C {lab_pin.sym} 1220 1750 0 1 {name=p255 lab=vss}
+C {lab_pin.sym} 1220 1720 0 1 {name=p256 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1720 0 0 {name=MSINK13 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1690 0 1 {name=p257 lab=vref}
+C {lab_pin.sym} 1580 1720 0 0 {name=p258 lab=vbn}
+C {lab_pin.sym} 1620 1750 0 1 {name=p259 lab=vss}
+C {lab_pin.sym} 1620 1720 0 1 {name=p260 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1720 0 0 {name=MSINK14 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1690 0 1 {name=p261 lab=vref}
+C {lab_pin.sym} 1980 1720 0 0 {name=p262 lab=vbn}
+C {lab_pin.sym} 2020 1750 0 1 {name=p263 lab=vss}
+C {lab_pin.sym} 2020 1720 0 1 {name=p264 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1720 0 0 {name=MSINK15 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1690 0 1 {name=p265 lab=vref}
+C {lab_pin.sym} 2380 1720 0 0 {name=p266 lab=vbn}
+C {lab_pin.sym} 2420 1750 0 1 {name=p267 lab=vss}
+C {lab_pin.sym} 2420 1720 0 1 {name=p268 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1720 0 0 {name=MSINK16 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1690 0 1 {name=p269 lab=vref}
+C {lab_pin.sym} 2780 1720 0 0 {name=p270 lab=vbn}
+C {lab_pin.sym} 2820 1750 0 1 {name=p271 lab=vss}
+C {lab_pin.sym} 2820 1720 0 1 {name=p272 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1720 0 0 {name=MSINK17 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1690 0 1 {name=p273 lab=vref}
+C {lab_pin.sym} 3180 1720 0 0 {name=p274 lab=vbn}
+C {lab_pin.sym} 3220 1750 0 1 {name=p275 lab=vss}
+C {lab_pin.sym} 3220 1720 0 1 {name=p276 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1720 0 0 {name=MSINK18 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 1690 0 1 {name=p277 lab=vref}
+C {lab_pin.sym} 3580 1720 0 0 {name=p278 lab=vbn}
+C {lab_pin.sym} 3620 1750 0 1 {name=p279 lab=vss}
+C {lab_pin.sym} 3620 1720 0 1 {name=p280 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MSINK19 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 1 {name=p281 lab=vref}
+C {lab_pin.sym} -20 1980 0 0 {name=p282 lab=vbn}
+C {lab_pin.sym} 20 2010 0 1 {name=p283 lab=vss}
+C {lab_pin.sym} 20 1980 0 1 {name=p284 lab=vss}
