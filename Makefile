@@ -66,12 +66,8 @@ clean:
 frame-mismatch: all
 	signoff sim $(CONFIG) frame --corner tt --samples 10
 
-CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_rc_low ff_rc_high
-CROSSED_BENCHES := settle loop switches gain inl power wake
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_rc_low,ff_rc_high
 
 crossed: all
-	@for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSED_BENCHES); do \
-	    signoff sim crossed/crossed.toml $$bench --corner $$corner --samples 0 || true; \
-	  done; \
-	done
+	signoff sim crossed/crossed.toml settle loop switches inl power wake --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossed/benches
+	signoff sim crossed/crossed.toml gain --corner $(CROSSINGS) --samples 2 -j 3 --out build/crossed/gain

@@ -83,8 +83,9 @@ Noise bench DC paths
 
 In transfer the summing node has no DC path. A 1 Tohm resistor from vg to vout left vout at
 1.37 V, set by junction leakage, and the operating point failed in the sample state. The bench
-now ties vg to vout and each diode to a fixed level through 1 GH inductors, which carry DC, are
-open above 1 kHz and add no noise. The loop bench uses the same tie for the transfer loop.
+now ties vg to vout and each diode to a fixed level through inductors, which carry DC and add
+no noise. They are 10 TH in the noise bench, open above 1 Hz because its analyses start at
+10 Hz, and 1 GH in the loop bench, which ties the summing node the same way in transfer.
 
 Edges of a flat vector
 ----------------------
@@ -144,17 +145,58 @@ figure being the pair at 70 C in the low range against 250 uV:
      - 302
      - dropped: vref recovers too slowly, and settling reaches 0.87 mV at ss_cold
 
-The design keeps the line filter capacitors and the replica gates on vdd with 1 um followers:
-341 uV, with the frame error at 0.66 mV (ff_hot), the INL at 0.64 mV (ff_hot) and settling at
-0.43 mV (ss_cold), all from ``signoff sim`` of the schematic.
+The attempts above were judged on that first estimate. The design kept the line filter
+capacitors and the replica gates on vdd with 1 um followers: 341 uV on that estimate.
 
-What is left is mostly fixed by the specification's capacitors. The sixteen 100 fF Cs give
-153 uV of the pair at 70 C in the low range (kT/C of each, referred through Cs/Cf = 1/8), and
-the Cf reset with the 0.4 pF bound on Cp gives 133 uV, so 203 uV is spent before the OTA, the
-followers and vref add anything. That leaves 146 uV for them, where the held noise, mostly
-the OTA's, is 174 uV. Halving the OTA's noise power needs about twice its gm, which at the same gm/Id is
-another 380 uA and takes the block to about 1.7 mW against the 1.5 mW limit. The row stays in
-signoff/pending with its best figure.
+The estimate itself was then found wrong in four ways. It added the sixteen line terms in
+power, although vbn reaches every line sink and the replica's sinks, so part of the line noise
+is common. It took vref apart at a gain of 16 Cs/Cf, although vref is seen twice in one
+measurement with opposite signs: by the summing-side plates as phi1e opens and through the OTA
+input when the ADC samples, 187.5 ns later. It used a 0.4 pF bound for Cp, and it counted the
+diodes' own shot noise, which is the pixel's dark noise, as readout noise.
+
+The noise bench now takes the sampled term from one ``.noise`` on a noiseless probe of
+(Cs/Cf) times the sum of the sixteen branch voltages, less the charge on Cp. The three sources
+seen at both instants (the replica, the bias block's vbn and the OTA) each get an ``.ac``
+transfer in both states, weighted by |a1 + a2 exp(-j 2 pi f dt)|^2 before the pair weight, in
+measure.noise. A slow vref step gives -0.99 at the output in the low range and 0.002 in the
+high range, as 1 - 16 Cs/Cf predicts. Cp comes from the vref-to-vout gain 1 + Cp/Cf in the
+circuit: 0.39 pF in transfer and 0.21 pF with both phases off, which the Cf reset term uses.
+The pair is taken 5 us apart and 1 ms apart from 10 Hz, and the larger counts. The dark noise
+is printed apart.
+
+On the schematic at tt (``signoff sim ... noise --corner tt``, before the reference was
+doubled) the pair reads 306 uV at 70 C and 283 uV at 27 C in the low range, 204 and 189 uV in
+the high range. In the low range at 70 C the terms are: sampled 170 uV (line sinks and pixel
+followers first), held 155 uV (the OTA input pair), vref 123 uV (replica sinks and
+followers), vbn 105 uV (the bias diodes) and the Cf reset 122 uV. The kit's MOS switches give
+78 to 84% of kT/C in ``.noise`` where a resistor gives 100%, so the switch terms read a few uV
+low, and the reset formula reads above a ``.noise`` of the reset switch's own share (114
+against 76 uV at 27 C). The row stays in signoff/pending with its figure.
+
+Reset pfet leakage at the fast, hot corner
+------------------------------------------
+
+The first wake bench drove the lines from one source and never saw the pixels. Run on the
+whole analog top against a second readout that never sleeps, it showed the tail of the frame
+bench: after a sleep the diodes of the sleeping readout sat 6 mV above the other's and crept
+back with a time constant near 5 us, so every transfer of the resumed signal pass missed by
+2 to 6 mV at ff_hot. The cause was the minimum-length reset pfet. At ff, 70 C a 0.42/0.15
+device leaks about 0.2 nA into the diode with 50 mV across it (``.op`` of the device alone),
+more than the 0.2 nA of the bench's light, so a dim pixel stops integrating near vdd. The
+sleep moves the diode by about 20 mV through the follower's gate charge when select opens,
+the leakage then differs, and the level never comes back. The reset pfet is now 0.42/0.35,
+which leaks 0.3 pA. The resumed transfers then come within 0.11 mV of the other readout at
+ss_cold and ff_hot, and the first transfer after WAKE within 0.26 mV.
+
+Wake bench time
+---------------
+
+The wake bench carries two whole readouts, and each time point cost about 38 ms. With 6 us
+sleeps it took 14 minutes a corner, because the free-running clock keeps the time step short
+while asleep too. It now runs one frame that resumes after a 2.6 us sleep, loses that frame
+to a sleep three transfers later, and wakes into the next frame's reset pass after another
+2.6 us, 12.35 us in all.
 
 Capacitor array: Cf_a coupled to Cf_b
 -------------------------------------
@@ -242,3 +284,7 @@ tt (1.01 mW before), INL 0.67 mV at ff_hot in the low range. A shorter cascode (
 2 degrees but loses 4 dB of gain, and the DC gain stays near 62 dB at tt, under the plan's
 66 dB, as before. The settling target of 0.35 mV at the crossing is not met: it needs the
 faster reference above, which with the kept OTA gives 0.025 mV (high) and 0.022 mV (low) there.
+
+The reference now has twenty units of follower, select and sink (100 uA). With the kept OTA,
+settling at the crossing is 0.035 mV (high) and 0.057 mV (low) on the schematic
+(``signoff sim crossed/crossed.toml settle --corner ss_hot_low``).

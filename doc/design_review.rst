@@ -119,6 +119,6 @@ Second review
    * - The settle bench took its final value at valid's fall, which hides a slow tail.
      - Blocks settling
      - The settle bench holds phi2 for 1.2 us and takes the final value 2 ns before phi2 opens.
-       The wake bench compares each woken transfer with the same measurement of a pass run
-       long after any wake, at the end of its transfer.
+       The wake bench compares each woken transfer, at the end of its transfer phase, with
+       the final value of the same transfer in a second readout that never sleeps.
      - Row settling (measure.settle); row wake (measure.wake).
