@@ -155,3 +155,57 @@ followers and vref add anything. That leaves 146 uV for them, where the held noi
 the OTA's, is 174 uV. Halving the OTA's noise power needs about twice its gm, which at the same gm/Id is
 another 380 uA and takes the block to about 1.7 mW against the 1.5 mW limit. The row stays in
 signoff/pending with its best figure.
+
+Settling at ss, 1.62 V, 70 C
+----------------------------
+
+The settle bench at the crossing ss, 1.62 V, 70 C (outside the locked corners) gave 0.86 mV
+in the high range and 0.84 mV in the low range with the first OTA, against 0.5 mV. With 20 to
+40 fF of estimated layout load on the OTA's inner nodes it rose to 0.91 and 0.86 mV. The
+waveforms show that the OTA is not what is slow. The transfer dumps about 0.66 pC from the
+sixteen top plates into vref, which dips by 35 mV and recovers with a time constant near
+20 ns through the replica follower. At the end of transfer vref is still 0.39 mV low, and it
+reaches vout as (1 + Cp/Cf) times that, where Cp is the summing node's capacitance to ground.
+The OTA only adds its tracking lag on top.
+
+Two checks confirm it. With the reference's followers, selects and sinks doubled (20 units,
+about 50 uA more) and the first OTA, the crossing gives 0.04 mV in both ranges. With today's
+reference and an infinitely fast OTA it could not go under about 0.48 mV in the high range.
+
+The OTA was still resized, because its lag decides whether the locked corners keep their
+margin once the layout adds capacitance. With the estimated loads at ss_cold, high range, the
+first OTA gave 0.49 mV and the resized one 0.35 mV. Three sizings were compared (schematic
+with the estimated loads, reference unchanged):
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA
+     - Tail, folding source, cascode current at tt
+     - Settle at ss_cold, high / low
+     - Settle at the crossing, high / low
+     - Worst phase margin
+   * - first cut
+     - 290, 200, 42 uA
+     - 0.49 / 0.45 mV
+     - 0.91 / 0.86 mV
+     - 69.8 deg (tt, reset loop)
+   * - pair 180/0.5, tail 92/1, folding 104/1
+     - 390, 250, 60 uA
+     - 0.37 / 0.34 mV
+     - 0.69 / 0.69 mV
+     - 63.0 deg (ff_hot, reset loop, low range)
+   * - pair 160/0.5, tail 80/1, folding 96/1 (kept)
+     - 330, 225, 62 uA
+     - 0.35 / 0.35 mV
+     - 0.68 / 0.73 mV
+     - 67.0 deg (ff_hot, reset loop, low range)
+
+The larger pair lifts the reset loop's crossover to 60 MHz and costs 4 degrees for nothing in
+settling, so the middle one is kept. With it the signoff benches on the schematic with the
+estimated loads give: settling 0.35 mV (ss_cold), 0.32 mV (tt) and 0.36 mV (ff_hot), phase
+margin 67.0 deg or more at every corner and 67.5 deg at the crossing, active power 1.14 mW at
+tt (1.01 mW before), INL 0.67 mV at ff_hot in the low range. A shorter cascode (L=0.5) gains
+2 degrees but loses 4 dB of gain, and the DC gain stays near 62 dB at tt, under the plan's
+66 dB, as before. The settling target of 0.35 mV at the crossing is not met: it needs the
+faster reference above, which with the kept OTA gives 0.025 mV (high) and 0.022 mV (low) there.
