@@ -44,3 +44,18 @@ check: test
 
 clean:
 	rm -rf build spec
+
+# drawn OTA: Magic writes the GDS, and its own configuration signs it off
+.PHONY: layout check-ota
+all: layout
+layout: build/layout/ota.gds
+check: check-ota
+
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl < /dev/null > build/layout/ota.log
+	@test -s $@
+
+check-ota: test layout
+	signoff run signoff/ota.toml

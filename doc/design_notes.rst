@@ -209,3 +209,36 @@ tt (1.01 mW before), INL 0.67 mV at ff_hot in the low range. A shorter cascode (
 2 degrees but loses 4 dB of gain, and the DC gain stays near 62 dB at tt, under the plan's
 66 dB, as before. The settling target of 0.35 mV at the crossing is not met: it needs the
 faster reference above, which with the kept OTA gives 0.025 mV (high) and 0.022 mV (low) there.
+
+Drawing the OTA
+---------------
+
+layout/ota.tcl draws the OTA with Magic's own layers, in six rows of fingers from the
+substrate tap up: tail, input pair, mirror, mirror cascodes, then inside one n-well the p
+cascodes and the folding sources. Every source and drain region carries an m1 stripe that
+stops at its own m2 rail above the row, and each net's rails are joined by one m3 strap left of
+the rows, where the ports are labelled. The input pair and the folding sources share their
+source regions and put their drains in ABBA order (ten and twelve drains a side), the mirror
+and both cascode pairs are ABBA islands, and every row ends in poly dummies tied to its gate
+strip. The block measures 6977 um2 and matches the schematic without any merge of its own.
+
+Three things failed on the way, all caught by Magic's DRC or the extraction:
+
+* Contacts drawn exactly as wide as the li over them broke li.5, which needs 0.08 um of li past
+  the contact in one direction. The source and drain li now runs 0.08 um past its contact at
+  both ends, and the tap li past its contact row.
+* A strap with a single rail was only its via pad, 0.2 um2 of m3 against a minimum of 0.24 um2.
+  Every strap now runs 0.6 um past its last via.
+* Dummy polys left floating came back from the extraction as nets tied to ground through
+  1e15 Ohm. They now end in a poly contact on their row's gate strip.
+
+The first routing ran every m1 stripe through the whole rail channel and put the folding
+nodes' rails furthest from the devices: fold_a and fold_b carried 97 fF of wiring each. With
+stripes that stop at their rail and the folding and mirror nets on the nearest rails they
+carry 81 and 86 fF, of which about 18 fF each is coupling to tail, 18 fF between the two,
+and 15 fF to vdd. The estimates of 20 to 40 fF used for the sizing were low for these two
+nodes, but the extracted phase margin still holds: 65.5 deg worst (ff_hot, low range, reset
+loop) in the OTA's own bench, and 65.0 deg (same case) in the integrator's loop bench with the
+extracted OTA in place of its schematic. Settling with the extracted OTA in the otherwise
+schematic integrator is 0.35 mV at ss_cold, 0.33 mV at tt and 0.36 mV at ff_hot (low range
+each time) and 0.74 mV at the crossing ss, 1.62 V, 70 C, where the reference decides it.

@@ -74,25 +74,3 @@ C {lab_pin.sym} 20 1470 0 1 {name=l50 lab=sink_b}
 C {lab_pin.sym} -20 1500 0 0 {name=l51 lab=mirror}
 C {lab_pin.sym} 20 1530 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l53 lab=vss}
-T {layout wire-load estimates, to go once the drawn OTA is extracted} 2600 -80 0 0 0.2 0.2 {}
-C {capa.sym} 2600 0 0 0 {name=CEST0 m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2600 -30 0 0 {name=le0 lab=fold_a}
-C {lab_pin.sym} 2600 30 0 0 {name=lf0 lab=vss}
-C {capa.sym} 2800 0 0 0 {name=CEST1 m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2800 -30 0 0 {name=le1 lab=fold_b}
-C {lab_pin.sym} 2800 30 0 0 {name=lf1 lab=vss}
-C {capa.sym} 3000 0 0 0 {name=CEST2 m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3000 -30 0 0 {name=le2 lab=mirror}
-C {lab_pin.sym} 3000 30 0 0 {name=lf2 lab=vss}
-C {capa.sym} 3200 0 0 0 {name=CEST3 m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3200 -30 0 0 {name=le3 lab=tail}
-C {lab_pin.sym} 3200 30 0 0 {name=lf3 lab=vss}
-C {capa.sym} 3400 0 0 0 {name=CEST4 m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3400 -30 0 0 {name=le4 lab=out}
-C {lab_pin.sym} 3400 30 0 0 {name=lf4 lab=vss}
-C {capa.sym} 3600 0 0 0 {name=CEST5 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3600 -30 0 0 {name=le5 lab=sink_a}
-C {lab_pin.sym} 3600 30 0 0 {name=lf5 lab=vss}
-C {capa.sym} 3800 0 0 0 {name=CEST6 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3800 -30 0 0 {name=le6 lab=sink_b}
-C {lab_pin.sym} 3800 30 0 0 {name=lf6 lab=vss}

@@ -54,11 +54,12 @@ On a fresh machine with the SKY130 kit, ngspice, xschem, Icarus Verilog and `sig
 commands do everything:
 
     make frame     # builds netlists and logic, runs the whole circuit for two frames at tt
-    make check     # the tests, then signoff run on signoff/lucentblock.toml
+    make check     # the tests, then signoff run on signoff/lucentblock.toml and signoff/ota.toml
 
 `make frame` prints the sixteen correlated pairs, each with its expected value (from the line
 swings and the seed's patterns) and its error. `make` alone builds the xschem netlists into
-build/xschem and the co-simulated sequencer into build/logic.
+build/xschem, the co-simulated sequencer into build/logic and the drawn OTA into
+build/layout/ota.gds (`make layout` for the GDS alone).
 
 ## Sign-off
 
@@ -67,6 +68,12 @@ signoff/lucentblock.toml` runs every bench at every corner and holds each figure
 specification's locked limits in signoff/lucentblock.limits.toml. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending it ends in
 `SIGNOFF OPEN`.
+
+The drawn OTA has a configuration of its own, signoff/ota.toml, which includes the locked
+signoff/ota.limits.toml. It runs Magic's and the kit's KLayout DRC and LVS on the GDS, extracts
+its capacitance, and holds the extracted OTA alone to the phase margin row in benches/ota_loop.sp,
+with kit MIM capacitors for Cs and Cf, the feedback cell's reset switch and output load, and
+the bias and reference schematics feeding it from 10 uA.
 
 ## Layout of the sources
 
@@ -78,5 +85,6 @@ and only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending it en
 | benches/ | ngspice decks, one per bench, and their shared fixtures |
 | measure/ | Python post scripts: frame pairs, best-line INL, settling and wake time |
 | tests/ | pytest tests of the scripts and of the RTL, planted faults |
+| layout/ | Magic Tcl of the drawn blocks: ota |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design review, design notes and run times |
