@@ -209,6 +209,8 @@ tt (1.01 mW before), INL 0.67 mV at ff_hot in the low range. A shorter cascode (
 2 degrees but loses 4 dB of gain, and the DC gain stays near 62 dB at tt, under the plan's
 66 dB, as before. The settling target of 0.35 mV at the crossing is not met: it needs the
 faster reference above, which with the kept OTA gives 0.025 mV (high) and 0.022 mV (low) there.
+The resize does not help the noise row: the held term of the pair stays at 178 uV (tt, 70 C,
+low range, 174 uV before), because the folding sources' gm grew in step with the pair's.
 
 Drawing the OTA
 ---------------
