@@ -8,7 +8,7 @@ CONFIG := signoff/lucentblock.toml
 
 .PHONY: all deps netlists logic frame test check clean layout layout-png frame-mismatch crossed
 
-all: deps netlists logic
+all: deps netlists logic layout
 
 deps: build/deps.stamp
 
@@ -32,7 +32,7 @@ build/logic/lucentblock_logic.vvp: $(wildcard rtl/*.sv)
 	iverilog -g2012 -s lucentblock_logic -o $@ $^
 
 # drawn cells: each adds its GDS to layout and its picture to layout-png
-layout: build/layout/caparray.gds
+layout: build/layout/caparray.gds build/layout/ota.gds
 
 # Magic waits for input after a script error, so stdin is closed and the GDS checked
 build/layout/caparray.gds: layout/caparray.tcl
@@ -41,9 +41,15 @@ build/layout/caparray.gds: layout/caparray.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/caparray.tcl < /dev/null > build/layout/caparray.log 2>&1
 	@test -s $@
 
-layout-png: doc/caparray.png
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl < /dev/null > build/layout/ota.log 2>&1
+	@test -s $@
 
-doc/caparray.png: build/layout/caparray.gds layout/render_png.py
+layout-png: doc/caparray.png doc/ota.png
+
+doc/%.png: build/layout/%.gds layout/render_png.py
 	klayout -zz -r layout/render_png.py -rd gds=$< -rd png=$@
 
 # the post script's table of the sixteen pairs is kept in the run folder
@@ -54,9 +60,10 @@ frame: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test
 	signoff run $(CONFIG)
 	signoff run signoff/caparray.toml
+	signoff run signoff/ota.toml
 
 clean:
 	rm -rf build spec

@@ -231,6 +231,14 @@ runs. The second run opens a new plot, and the low-range capacitance computed wi
 after the first run was no longer found, so every run failed. The figure is now carried in a
 ``set`` variable, which outlives the plot.
 
+What is left is mostly fixed by the specification's capacitors. The sixteen 100 fF Cs give
+153 uV of the pair at 70 C in the low range (kT/C of each, referred through Cs/Cf = 1/8), and
+the Cf reset with the 0.4 pF bound on Cp gives 133 uV, so 203 uV is spent before the OTA, the
+followers and vref add anything. That leaves 146 uV for them, where the held noise, mostly
+the OTA's, is 174 uV. Halving the OTA's noise power needs about twice its gm, which at the same gm/Id is
+another 380 uA and takes the block to about 1.7 mW against the 1.5 mW limit. The row stays in
+signoff/pending with its best figure.
+
 Settling at ss, 1.62 V, 70 C
 ----------------------------
 
@@ -288,3 +296,39 @@ faster reference above, which with the kept OTA gives 0.025 mV (high) and 0.022 
 The reference now has twenty units of follower, select and sink (100 uA). With the kept OTA,
 settling at the crossing is 0.035 mV (high) and 0.057 mV (low) on the schematic
 (``signoff sim crossed/crossed.toml settle --corner ss_hot_low``).
+
+The resize does not help the noise row: the held term of the pair stays at 178 uV (tt, 70 C,
+low range, 174 uV before), because the folding sources' gm grew in step with the pair's.
+
+Drawing the OTA
+---------------
+
+layout/ota.tcl draws the OTA with Magic's own layers, in six rows of fingers from the
+substrate tap up: tail, input pair, mirror, mirror cascodes, then inside one n-well the p
+cascodes and the folding sources. Every source and drain region carries an m1 stripe that
+stops at its own m2 rail above the row, and each net's rails are joined by one m3 strap left of
+the rows, where the ports are labelled. The input pair and the folding sources share their
+source regions and put their drains in ABBA order (ten and twelve drains a side), the mirror
+and both cascode pairs are ABBA islands, and every row ends in poly dummies tied to its gate
+strip. The block measures 6977 um2 and matches the schematic without any merge of its own.
+
+Three things failed on the way, all caught by Magic's DRC or the extraction:
+
+* Contacts drawn exactly as wide as the li over them broke li.5, which needs 0.08 um of li past
+  the contact in one direction. The source and drain li now runs 0.08 um past its contact at
+  both ends, and the tap li past its contact row.
+* A strap with a single rail was only its via pad, 0.2 um2 of m3 against a minimum of 0.24 um2.
+  Every strap now runs 0.6 um past its last via.
+* Dummy polys left floating came back from the extraction as nets tied to ground through
+  1e15 Ohm. They now end in a poly contact on their row's gate strip.
+
+The first routing ran every m1 stripe through the whole rail channel and put the folding
+nodes' rails furthest from the devices: fold_a and fold_b carried 97 fF of wiring each. With
+stripes that stop at their rail and the folding and mirror nets on the nearest rails they
+carry 81 and 86 fF, of which about 18 fF each is coupling to tail, 18 fF between the two,
+and 15 fF to vdd. The estimates of 20 to 40 fF used for the sizing were low for these two
+nodes, but the extracted phase margin still holds: 65.5 deg worst (ff_hot, low range, reset
+loop) in the OTA's own bench, and 65.0 deg (same case) in the integrator's loop bench with the
+extracted OTA in place of its schematic. Settling with the extracted OTA in the otherwise
+schematic integrator is 0.35 mV at ss_cold, 0.33 mV at tt and 0.36 mV at ff_hot (low range
+each time) and 0.74 mV at the crossing ss, 1.62 V, 70 C, where the reference decides it.
