@@ -13,10 +13,21 @@ GAIN = {0: 1 / 8, 1: 1 / 16}
 MINIMUM_LEVELS = 16
 
 
+def range_level(text):
+    """0 or 1, also as the 0.0 or 1.0 that a swept parameter prints."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"--range takes 0 or 1, not {text!r}") from None
+    if value not in (0.0, 1.0):
+        raise MeasureError(f"--range takes 0 or 1, not {text!r}")
+    return int(value)
+
+
 def parser():
     result = Parser(prog="python3 -m measure.inl", description="Fit a best line to the held outputs and report INL.")
     result.add_argument("raw", help="binary raw file of the inl bench")
-    result.add_argument("--range", type=int, choices=[0, 1], required=True, dest="range_high",
+    result.add_argument("--range", type=range_level, required=True, dest="range_high",
                         help="1 for the high range (Cs/Cf = 1/16), 0 for the low range (1/8)")
     return result
 

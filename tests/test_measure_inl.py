@@ -114,3 +114,13 @@ def test_missing_vector_fails(spice, measure, failed):
     x, residual = bow(16, 0.5e-3)
     raw = build(spice, x, x / 16 + residual, omit=("line9",))
     failed(measure("inl", raw, "--range", 1))
+
+
+def test_range_as_swept_parameter(spice, measure, failed):
+    x, residual = bow(16, 0.5e-3)
+    raw = build(spice, x, x / 8 + residual)
+    result = measure("inl", raw, "--range", "0.0")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["gain"] == pytest.approx(1 / 8, abs=2e-6)
+    failed(measure("inl", raw, "--range", "0.5"))
+    failed(measure("inl", raw, "--range", "low"))
