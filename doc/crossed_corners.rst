@@ -1,0 +1,130 @@
+Crossed corners
+===============
+
+The locked corners pair slow devices with low supply and cold, and fast devices with high
+supply and hot. The specification allows every supply from 1.62 to 1.98 V at every temperature
+from 0 to 70 C, and its passives need not follow its transistors, so the shortest bench of each
+block was also run once at the crossings below. They are not part of CI. ``make crossed`` runs
+them through crossed/crossed.toml, which adds these corners to signoff/lucentblock.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply, V
+     - Temperature, C
+     - Resistors and capacitors
+   * - ss_hot_low
+     - ss
+     - 1.62
+     - 70
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.62
+     - 70
+     - low
+   * - ff_cold_high
+     - ff
+     - 1.98
+     - 0
+     - low
+   * - ss_rc_low
+     - ss
+     - 1.62
+     - 0
+     - low
+   * - ff_rc_high
+     - ff
+     - 1.98
+     - 70
+     - high
+
+Results
+-------
+
+Every figure comes from one ``make crossed`` run on the schematic, with the OTA carrying its
+estimated wire loads and before the drawn cells were put back. The gain bench ran two mismatch
+samples a corner, the others none. The worst value of each row over both ranges (and both
+loops for the phase margin) is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, row
+     - Limit
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_high
+     - ss_rc_low
+     - ff_rc_high
+   * - settle, settling, mV
+     - 0.5
+     - 0.040
+     - 0.016
+     - 0.026
+     - 0.008
+     - 0.016
+   * - inl, inl, mV
+     - 2
+     - 0.28
+     - 1.05
+     - 0.97
+     - 0.32
+     - 0.92
+   * - loop, phase_margin, deg
+     - 60
+     - 67.4
+     - 64.6
+     - 66.5
+     - 62.4
+     - 70.7
+   * - wake, wake, ns
+     - 1000
+     - 837.7
+     - 837.7
+     - 837.7
+     - 837.7
+     - 837.7
+   * - gain, gain_ratio
+     - 1.98 to 2.02
+     - 1.9976 to 1.9986
+     - 1.9971 to 1.9982
+     - 1.9984 to 1.9998
+     - 1.9993 to 2.0000
+     - 1.9977 to 1.9995
+   * - power, active power, mW
+     - 1.5 at tt
+     - 1.10
+     - 1.10
+     - 1.37
+     - 1.08
+     - 1.38
+   * - power, sleep current, uA
+     - 1 at tt
+     - 0.011
+     - 0.51
+     - 0.031
+     - 0.0005
+     - 1.00
+
+The power rows hold at the typical corner only; the fast, hot crossings are printed for
+comparison with the stretch row (2 uA at ff_hot). The switch rows are defined at ss, 1.62 V,
+0 and 70 C, where the switches are weakest, and were not run again.
+
+What failed
+-----------
+
+Settling failed at ss_hot_low with the first reference: 0.86 mV in the high range and 0.84 mV
+in the low range against 0.5 mV. The transfer dumps the sixteen top plates' charge into vref,
+and the ten replica units, whose gm is lowest hot, left vref 0.39 mV short at the end of the
+phase. The reference now has twenty units, and the run above gives 0.040 mV there. The case is
+kept as the own row settling_slow_hot (ss_cold with temp = 70, both ranges) in
+signoff/lucentblock.toml.
+
+Nothing else failed. The crossing ff_hot_low leaves the least headroom at the top of the OTA's
+swing: in the low range the held output of the inl bench reaches 1.018 V with the core
+extracted. That is about 50 mV under vdd - 0.55 V, our estimate of the top of the swing (the
+folding sources' 0.34 V plus the cascodes' saturation voltage), and the INL there is 0.89 mV
+with the core extracted (``signoff sim crossed/crossed.toml inl --corner ff_hot_low``).
