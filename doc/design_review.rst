@@ -8,7 +8,8 @@ second reading of the plan added five cases. The table keeps each fault, its fix
 test in this project that covers it. A row still open points at its line in signoff/pending.
 
 Runs named here are ``signoff run signoff/lucentblock.toml`` (CI) and ``signoff sim`` of one
-bench while designing. All figures are from schematics.
+bench while designing. Figures in the first two tables are from schematics. The third says of
+each figure whether it comes from the schematic or from the extracted OTA and capacitor array.
 
 First review
 ------------
@@ -122,3 +123,66 @@ Second review
        The wake bench compares each woken transfer, at the end of its transfer phase, with
        the final value of the same transfer in a second readout that never sleeps.
      - Row settling (measure.settle); row wake (measure.wake).
+
+Review of the first landing
+---------------------------
+
+The first landing was read as a designer reads it: its netlists, the sign-off table and the
+frame, settle and noise waveforms, and two frames with seeds and light that no bench uses. One
+more reader then read the plan against the work that follows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The wake bench drove the sixteen lines from one source through 10 kOhm, with no line
+       sinks on vbn, no line filter capacitors and no pixel reset. In the frame bench at
+       ff_hot, line0 stepped by 3.6 mV down to 1.5 mV at successive samples after WAKE.
+     - Blocks wake
+     - The wake bench runs the whole analog top under the sequencer, with pixel reset and a
+       steady 0.2 nA on every pixel, into WAKE and into RESUME, against a second readout on the
+       same controls that never sleeps. It found the tail in the diodes: the 0.15 um reset
+       pfet leaked about 0.2 nA at ff, 70 C, so after a sleep a pixel came back 6 mV off. The
+       reset pfet is now 0.42/0.35 (0.3 pA).
+     - Row wake at every corner (measure.wake and its tests). The frame bench's pair errors
+       across k are covered under the pedestal case below.
+   * - The noise estimate added the line terms in power, took vref apart at a gain of
+       16 Cs/Cf, used a 0.4 pF bound for Cp and spaced the pair 5 us apart only.
+     - Decides the noise row
+     - One .noise on the sum of the sixteen branch charges; the replica, vbn and the OTA
+       weighted by their sampled-data transfer at the two instants; Cp measured in the
+       circuit; the pair at 5 us and at 1 ms, the larger counting; dark noise printed apart.
+     - Row noise (measure.noise; its tests include a DC vref step giving 0 and -1). Still
+       open: NOISE_FIGURE, in signoff/pending.
+   * - The switches' channel charge puts the reset pass 85 mV (high) and 170 mV (low) above
+       vref at ff_hot, near the top of the OTA's swing, and ff at 1.62 V lowers that top.
+     - May block function and inl at a crossing
+     - PEDESTAL_FIX
+     - PEDESTAL_COVER
+   * - Settling had 13% margin on the schematic before extraction and before ss, 1.62 V, 70 C
+       was run.
+     - Blocks settling once extracted
+     - The OTA was resized for its share (pair 160/0.5, 330 uA tail), and the reference was
+       doubled to twenty units after the crossing showed that vref's recovery set the error.
+     - Row settling at every corner and own row settling_slow_hot, extracted: SETTLE_FIGURE.
+   * - A layout fault that moves a unit out of the centroid cannot be caught: LVS still
+       matches and the kit's MIM mismatch has no gradient.
+     - A required part would fail CI
+     - The planted layout fault wires one Cf_b unit's plates to the Cf_a buses.
+     - Faults cfb_on_cfa_lvs (LVS fails) and cfb_on_cfa_ratio (ratio 1.78) in
+       signoff/caparray.toml.
+   * - The logic's power taken from the flow's slow and fast libraries would read about 0.8 uA
+       asleep against a 1 uA row held at tt.
+     - False fail or pass of the power rows
+     - The flow is not built yet. When it is, its power is reported with the typical library.
+     - Open: logic_power in signoff/pending.
+   * - CI time: 77 CPU-minutes before extraction, 37 of them the gain bench's 60 runs.
+     - Risks the CI limit
+     - The gain bench runs two transfers a range after 0.5 us, 18 s of CPU a run. The wake
+       bench, which now carries two whole readouts, is kept to 12.35 us.
+     - doc/run_times.rst.
+
