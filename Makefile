@@ -71,7 +71,7 @@ clean:
 # Runs recorded in doc/, outside CI: the frame bench over ten mismatch samples at tt, and
 # the shortest bench of each block at the crossings of the specification's ranges
 frame-mismatch: all
-	signoff sim $(CONFIG) frame --corner tt --samples 10
+	signoff sim $(CONFIG) frame --corner tt --samples 10 -j 4 --out build/frame-mismatch
 
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_rc_low,ff_rc_high
 

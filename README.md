@@ -50,16 +50,19 @@ doc/design_notes.rst the failures met on the way.
 
 ## Use
 
-On a fresh machine with the SKY130 kit, ngspice, xschem, Icarus Verilog and `signoff`, two
+On a fresh machine with the SKY130 kit, ngspice, xschem, Icarus Verilog, Magic, KLayout and
+`signoff`, two
 commands do everything:
 
     make frame     # builds netlists and logic, runs the whole circuit for two frames at tt
-    make check     # the tests, then signoff run on signoff/lucentblock.toml and signoff/ota.toml
+    make check     # the tests, then signoff run on signoff/lucentblock.toml, caparray.toml and ota.toml
 
 `make frame` prints the sixteen correlated pairs, each with its expected value (from the line
 swings and the seed's patterns) and its error. `make` alone builds the xschem netlists into
-build/xschem, the co-simulated sequencer into build/logic and the drawn OTA into
-build/layout/ota.gds (`make layout` for the GDS alone).
+build/xschem, the co-simulated sequencer into build/logic and the drawn cells into
+build/layout. Two more targets make runs that are recorded in doc/ and not part of CI:
+`make crossed` (the crossed corners) and `make frame-mismatch` (the frame bench over ten
+mismatch samples at tt).
 
 ## Sign-off
 
@@ -69,15 +72,23 @@ specification's locked limits in signoff/lucentblock.limits.toml. Its last line 
 and only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending it ends in
 `SIGNOFF OPEN`.
 
-The capacitor array is drawn in Magic (layout/caparray.tcl, `make layout`) and signed off alone
-by `signoff run signoff/caparray.toml`: DRC, LVS, extraction and the gain ratio of the
-extracted array. doc/caparray.png is drawn from the built GDS by `make layout-png`.
+The OTA and the capacitor array are drawn in Magic (layout/ota.tcl, layout/caparray.tcl;
+`make layout` writes their GDS into build/layout). Every bench of signoff/lucentblock.toml
+simulates them from their extracted layouts (capacitance only), and each has a configuration of
+its own that runs Magic's and the kit's KLayout DRC, LVS and extraction and holds the drawn
+block alone to one locked row:
 
-The drawn OTA has a configuration of its own, signoff/ota.toml, which includes the locked
-signoff/ota.limits.toml. It runs Magic's and the kit's KLayout DRC and LVS on the GDS, extracts
-its capacitance, and holds the extracted OTA alone to the phase margin row in benches/ota_loop.sp,
-with kit MIM capacitors for Cs and Cf, the feedback cell's reset switch and output load, and
-the bias and reference schematics feeding it from 10 uA.
+| Configuration | Row | Bench |
+|---|---|---|
+| signoff/ota.toml | phase margin of the extracted OTA with kit MIM capacitors for Cs and either Cf, the 1 pF load and the feedback cell's output load, in transfer and in the reset loop | benches/ota_loop.sp |
+| signoff/caparray.toml | (Cf_a + Cf_b) / Cf_a of the extracted array, 20 mismatch samples | benches/caparray_ratio.sp |
+
+The capacitor array's configuration also holds the planted layout fault (one Cf_b unit wired
+to the Cf_a buses). `make layout-png` draws doc/ota.png and doc/caparray.png from the built GDS.
+
+![OTA](doc/ota.png)
+
+![Capacitor array](doc/caparray.png)
 
 ## Layout of the sources
 
@@ -88,8 +99,8 @@ the bias and reference schematics feeding it from 10 uA.
 | spice/ | levels above the leaves: pixel_array, integrator, lucentblock, and the d_cosim wrapper of the logic |
 | rtl/ | sequencer, lfsr16 and their small cells, SystemVerilog |
 | benches/ | ngspice decks, one per bench, and their shared fixtures |
-| measure/ | Python post scripts: frame pairs, best-line INL, settling and wake time |
+| measure/ | Python post scripts: frame pairs, best-line INL, settling, wake time and the noise of the pair |
 | tests/ | pytest tests of the scripts and of the RTL, planted faults |
-| layout/ | Magic Tcl of the drawn blocks: ota |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review, design notes and run times |
+| crossed/ | configuration that adds the crossed corners, for `make crossed` |
+| doc/ | design review, design notes, crossed corners, run times and the layout pictures |
