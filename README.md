@@ -51,8 +51,7 @@ doc/design_notes.rst the failures met on the way.
 ## Use
 
 On a fresh machine with the SKY130 kit, ngspice, xschem, Icarus Verilog, Magic, KLayout and
-`signoff`, two
-commands do everything:
+`signoff`, two commands do everything:
 
     make frame     # builds netlists and logic, runs the whole circuit for two frames at tt
     make check     # the tests, then signoff run on signoff/lucentblock.toml, caparray.toml and ota.toml
