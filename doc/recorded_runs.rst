@@ -1,5 +1,52 @@
+Recorded runs
+=============
+
+Two runs are too long or too wide for CI and are recorded here. Each names the make target that
+repeats it.
+
+Frame under mismatch
+--------------------
+
+``make frame-mismatch`` runs the frame bench at tt over ten fixed-seed mismatch samples (seeds
+1 to 10 of ``signoff sim``), with the OTA and the capacitor array extracted. The worst
+correlated-pair error over both frames of a run, against the 4 mV limit of the function rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Nominal
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - error, mV
+     - 0.63
+     - 0.58
+     - 0.66
+     - 0.62
+     - 0.69
+     - 0.60
+     - 0.71
+     - 0.66
+     - 0.72
+     - 0.57
+     - 0.55
+
+The worst sample gives 0.72 mV. Mismatch moves the error by about 0.06 mV (one sigma), small
+beside the nominal error. In every run the pairs read low by an amount that shrinks from k = 0
+to k = 7 while the reset pass's held output walks down (at tt in the low range, -0.51 mV at
+1.10 V and -0.34 mV at 1.05 V), which points at the OTA's gain falling towards the top of its
+swing. The run took 139 CPU-minutes, with four runs at once.
+
 Crossed corners
-===============
+---------------
 
 The locked corners pair slow devices with low supply and cold, and fast devices with high
 supply and hot. The specification allows every supply from 1.62 to 1.98 V at every temperature
@@ -40,9 +87,6 @@ them through crossed/crossed.toml, which adds these corners to signoff/lucentblo
      - 1.98
      - 70
      - high
-
-Results
--------
 
 Every figure comes from one ``make crossed`` run on the schematic, with the OTA carrying its
 estimated wire loads and before the drawn cells were put back. The gain bench ran two mismatch
@@ -112,9 +156,6 @@ loops for the phase margin) is given.
 The power rows hold at the typical corner only; the fast, hot crossings are printed for
 comparison with the stretch row (2 uA at ff_hot). The switch rows are defined at ss, 1.62 V,
 0 and 70 C, where the switches are weakest, and were not run again.
-
-What failed
------------
 
 Settling failed at ss_hot_low with the first reference: 0.86 mV in the high range and 0.84 mV
 in the low range against 0.5 mV. The transfer dumps the sixteen top plates' charge into vref,
