@@ -194,9 +194,8 @@ Wake bench time
 
 The wake bench carries two whole readouts, and each time point cost about 38 ms. With 6 us
 sleeps it took 14 minutes a corner, because the free-running clock keeps the time step short
-while asleep too. It now runs one frame that resumes after a 2.6 us sleep, loses that frame
-to a sleep three transfers later, and wakes into the next frame's reset pass after another
-2.6 us, 12.35 us in all.
+while asleep too. It now sleeps 2.6 us before WAKE and 2.6 us inside INTEGRATE before RESUME,
+and ends three transfers into the signal pass, 11.0 us in all.
 
 Capacitor array: Cf_a coupled to Cf_b
 -------------------------------------
