@@ -120,3 +120,9 @@ C {lab_pin.sym} -20 780 0 0 {name=p87 lab=phi2_b}
 C {lab_pin.sym} 20 750 0 1 {name=p88 lab=vg}
 C {lab_pin.sym} 20 780 0 1 {name=p89 lab=vref}
 T {bottom plate to vg in phi2; well on vref, which vg follows} 40 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 780 0 0 {name=MBOTDUM L=0.35 W=2.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 810 0 1 {name=p90 lab=bottom}
+C {lab_pin.sym} 380 780 0 0 {name=p91 lab=phi2}
+C {lab_pin.sym} 420 750 0 1 {name=p92 lab=bottom}
+C {lab_pin.sym} 420 780 0 1 {name=p93 lab=vref}
+T {dummy, shorted on bottom: turned off as phi2 rises, it returns the channel charge that MBOTVG takes from the summing node. 2.5 um, not 4, because MBOTREF and the Cf reset already inject about a quarter of that charge the other way} 440 820 0 0 0.2 0.2 {}
