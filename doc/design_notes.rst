@@ -332,3 +332,132 @@ loop) in the OTA's own bench, and 65.0 deg (same case) in the integrator's loop 
 extracted OTA in place of its schematic. Settling with the extracted OTA in the otherwise
 schematic integrator is 0.35 mV at ss_cold, 0.33 mV at tt and 0.36 mV at ff_hot (low range
 each time) and 0.74 mV at the crossing ss, 1.62 V, 70 C, where the reference decides it.
+
+Switch charge pedestal
+----------------------
+
+With the OTA and the capacitor array extracted, the frame bench at ff_hot gave a low-range
+pair error of -1.10 mV at k=0 that shrank to -0.48 mV at k=7 (worst 1.18 mV at k=1). The
+low-range reset-pass output was 1.39 V when valid fell, near the top of the OTA's swing
+(about vdd - 0.55 V), where the OTA's gain is already falling. The cause is a charge that the
+switches leave on the summing node in every transfer, the same for every pattern. It cancels
+in the pair, but it lifts the held output by 161 mV in the low range at ff_hot, and the error
+then shrinks as the output walks down through the pass. The INL in the low range was 1.12 mV
+at ff_hot and 0.89 mV at the crossing ff, 1.62 V, 70 C.
+
+We measured the pedestal with a short deck of the integrator with its bias and reference,
+which is not one of the project's benches. It holds every line at the quiescent vref through
+10 kOhm, runs three measurements with all branches selected and reads vout minus vref at
+valid's fall in the third. The charge is that
+step times Cf (844 fF low, 1686 fF high, from the noise bench). At ff_hot both ranges give
+135 fC. The range switches are static within a measurement and add nothing.
+
+The share of each switch group comes from runs in which that group was cut to 0.42 um wide,
+scaled by the width removed, and from a run with no branch selected. The sum misses the
+whole by 20 mV because the method is only approximate. At ff_hot, low range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch group
+     - Event
+     - vout, mV
+     - Charge, fC
+   * - MBOTVG, bottom plate to vg
+     - closed in phi2, takes its channel from the summing node
+     - +230
+     - +194
+   * - MBOTREF, bottom plate to vref
+     - opens at phi1e, leaves charge on the floating bottom plate
+     - -52
+     - -44
+   * - MRESETN and MRESETP, Cf reset
+     - opens at phi1
+     - -10
+     - -9
+   * - top-plate and line switches
+     - selected against unselected
+     - +13
+     - +11
+   * - not assigned
+     -
+     - -20
+     - -17
+   * - all
+     -
+     - +161
+     - +136
+
+The fix is a dummy pfet_01v8_lvt (MBOTDUM, W=2.5, L=0.35) on each bottom plate with drain and
+source shorted, its gate on phi2 and its well on vref. It is on from the end of one transfer
+to the next and turns off as phi2 rises, so it returns its channel charge to the summing net
+just as MBOTVG takes its own. It sits on the bottom plate rather than on vg, so it joins the
+summing node only in transfer, where the bottom plates are there anyway, and it adds nothing
+to the node that the Cf reset samples. A full-size dummy (4 um) took the pedestal to -85 mV
+at ff_hot in the low range because it cancels MBOTVG alone, and a 2 um dummy left +32 mV.
+MBOTVG and MBOTREF are the same device at the same bias, so the 2.5 um dummy that cancels
+both holds over the corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vout - vref, mV
+     - tt, low
+     - tt, high
+     - ff_hot, low
+     - ff_hot, high
+     - ss_cold, low
+   * - before
+     - 76.5
+     - 38.0
+     - 160.6
+     - 80.1
+     - 22.4
+   * - with MBOTDUM, 2.5 um
+     - -5.8
+     - -3.2
+     - 0.8
+     - 0.0
+     - -5.7
+
+The ``signoff sim`` runs below use the extracted OTA and capacitor array with the schematic
+switches. The before column comes from the same runs on the cells without MBOTDUM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Before
+     - With MBOTDUM
+   * - frame, ff_hot: worst pair error
+     - 1.18 mV (low range, k=1)
+     - 0.65 mV (low range, k=2)
+   * - frame, ff_hot: low-range reset-pass vout at valid's fall, k=0
+     - 1.39 V
+     - 1.23 V
+   * - inl, ff_hot, low / high range
+     - 1.12 / 0.32 mV
+     - 0.68 / 0.28 mV
+   * - inl, ff_hot_low (crossed corners), low / high range
+     - 0.89 / 0.34 mV
+     - 0.48 / 0.24 mV
+   * - settle, ss_cold, low / high range
+     - 0.0098 / 0.0065 mV
+     - 0.0066 / 0.0069 mV
+   * - switches, ss_cold: bottom plate, Cf reset
+     - 5.46, 2.48 kOhm
+     - 5.46, 2.48 kOhm
+   * - loop, ff_hot: worst phase margin (low range, reset loop)
+     - 64.71 deg
+     - 64.72 deg
+   * - noise, tt: pair, low range, 70 C
+     - 292.4 uV
+     - 292.4 uV
+
+In the frame the low-range pair error now runs from -0.58 mV at k=0 to -0.31 mV at k=7,
+so part of the drift through the pass is still there. The noise bench finds 1.6 fF more on
+the summing node in transfer, and the held term of the pair rises by 1 uV. The phase margin
+and the settling move by less than the runs resolve. At ss_cold the held output now sits
+about 28 mV lower than before, nearer the bottom of the swing in the signal pass. The INL
+there is 0.11 mV in both ranges and the frame error 0.41 mV (``signoff sim
+signoff/lucentblock.toml inl --corner ss_cold`` and ``frame --corner ss_cold``).
