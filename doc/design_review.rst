@@ -157,12 +157,18 @@ more reader then read the plan against the work that follows it.
        weighted by their sampled-data transfer at the two instants; Cp measured in the
        circuit; the pair at 5 us and at 1 ms, the larger counting; dark noise printed apart.
      - Row noise (measure.noise; its tests include a DC vref step giving 0 and -1). Still
-       open: NOISE_FIGURE, in signoff/pending.
+       open: 292.4 uV at tt, 70 C in the low range with the core extracted, in signoff/pending.
    * - The switches' channel charge puts the reset pass 85 mV (high) and 170 mV (low) above
        vref at ff_hot, near the top of the OTA's swing, and ff at 1.62 V lowers that top.
      - May block function and inl at a crossing
-     - PEDESTAL_FIX
-     - PEDESTAL_COVER
+     - The held output was measured against vref with the lines at vref: 161 mV (136 fC) in
+       the low range at ff_hot, most of it the channel that the bottom-plate switch to vg
+       takes from the summing node in phi2. A 2.5 um dummy pfet on each bottom plate, gate on
+       phi2, hands that charge back less what the switch to vref and the Cf reset inject the
+       other way. The pedestal is now 0.8 mV there.
+     - Rows function and inl at every corner, extracted; the crossing ff, 1.62 V, 70 C in
+       doc/recorded_runs.rst. At ff_hot the frame error fell from 1.18 to 0.65 mV and the
+       low-range INL from 1.12 to 0.68 mV (design notes, Switch charge pedestal).
    * - Settling had 13% margin on the schematic before extraction and before ss, 1.62 V, 70 C
        was run.
      - Blocks settling once extracted

@@ -8,7 +8,9 @@ Frame under mismatch
 --------------------
 
 ``make frame-mismatch`` runs the frame bench at tt over ten fixed-seed mismatch samples (seeds
-1 to 10 of ``signoff sim``), with the OTA and the capacitor array extracted. The worst
+1 to 10 of ``signoff sim``), with the OTA and the capacitor array extracted. The run below was
+made before the bottom-plate dummy switches were added (design notes, Switch charge pedestal),
+so its pairs still carry the pedestal's share of the error; it has not been repeated since. The worst
 correlated-pair error over both frames of a run, against the 4 mV limit of the function rows:
 
 .. list-table::
@@ -89,7 +91,8 @@ them through crossed/crossed.toml, which adds these corners to signoff/lucentblo
      - high
 
 Every figure comes from one ``make crossed`` run on the schematic, with the OTA carrying its
-estimated wire loads and before the drawn cells were put back. The gain bench ran two mismatch
+estimated wire loads, before the drawn cells were put back and before the bottom-plate dummy
+switches were added. The gain bench ran two mismatch
 samples a corner, the others none. The worst value of each row over both ranges (and both
 loops for the phase margin) is given.
 
@@ -165,7 +168,9 @@ kept as the own row settling_slow_hot (ss_cold with temp = 70, both ranges) in
 signoff/lucentblock.toml.
 
 Nothing else failed. The crossing ff_hot_low leaves the least headroom at the top of the OTA's
-swing: in the low range the held output of the inl bench reaches 1.018 V with the core
-extracted. That is about 50 mV under vdd - 0.55 V, our estimate of the top of the swing (the
-folding sources' 0.34 V plus the cascodes' saturation voltage), and the INL there is 0.89 mV
-with the core extracted (``signoff sim crossed/crossed.toml inl --corner ff_hot_low``).
+swing. Before the bottom-plate dummies, the low range's held output in the inl bench reached
+1.018 V there with the core extracted, about 50 mV under vdd - 0.55 V, our estimate of the top
+of the swing (the folding sources' 0.34 V plus the cascodes' saturation voltage), and the INL
+was 0.89 mV. With the dummies the switch charge pedestal (161 mV in the low range at ff_hot) is
+gone and the INL at ff_hot_low is 0.48 mV in the low range and 0.24 mV in the high range, with
+the core extracted (``signoff sim crossed/crossed.toml inl --corner ff_hot_low``).
