@@ -24,13 +24,13 @@ xreference vdd 0 iref_reference bias_en_reference pixel_reset sample transfer ra
 + lucentblock
 cadc_reference vout_reference 0 1p
 
-* host: out of reset awake, asleep 2.6 us with start pending, into WAKE and the reset pass;
-* asleep 2.6 us again inside INTEGRATE with start pending, into RESUME and the first three
-* transfers of the signal pass
-vpower_down power_down_src 0 pwl(0 0 0.4u 0 0.402u {vdd} 3.0u {vdd} 3.002u 0
-+ 6.8u 0 6.802u {vdd} 9.4u {vdd} 9.402u 0)
-vstart start_src 0 pwl(0 0 0.6u 0 0.602u {vdd} 3.6u {vdd} 3.602u 0
-+ 7.0u 0 7.002u {vdd} 10.0u {vdd} 10.002u 0)
+* host: out of reset awake (its synchronizer done), asleep 2.6 us with start pending, into WAKE
+* and the reset pass; asleep 2.6 us again inside INTEGRATE with start pending, into RESUME and
+* the first three transfers of the signal pass
+vpower_down power_down_src 0 pwl(0 0 0.8u 0 0.802u {vdd} 3.4u {vdd} 3.402u 0
++ 7.2u 0 7.202u {vdd} 9.8u {vdd} 9.802u 0)
+vstart start_src 0 pwl(0 0 1.0u 0 1.002u {vdd} 4.0u {vdd} 4.002u 0
++ 7.4u 0 7.402u {vdd} 10.4u {vdd} 10.402u 0)
 * low range, where the feedback factor is smaller
 vrange range_src 0 0
 * seed 0xACE1
@@ -92,7 +92,7 @@ iphoto_reference15 rdiode15 0 0.2n
 + v(rdiode0)={vdd-0.2} v(rdiode1)={vdd-0.2} v(rdiode2)={vdd-0.2} v(rdiode3)={vdd-0.2} v(rdiode4)={vdd-0.2} v(rdiode5)={vdd-0.2} v(rdiode6)={vdd-0.2} v(rdiode7)={vdd-0.2}
 + v(rdiode8)={vdd-0.2} v(rdiode9)={vdd-0.2} v(rdiode10)={vdd-0.2} v(rdiode11)={vdd-0.2} v(rdiode12)={vdd-0.2} v(rdiode13)={vdd-0.2} v(rdiode14)={vdd-0.2} v(rdiode15)={vdd-0.2}
 
-.tran 1n 11.0u
+.tran 1n 11.4u
 .control
 run
 let vout = v(vout)
