@@ -195,7 +195,10 @@ Wake bench time
 The wake bench carries two whole readouts, and each time point cost about 38 ms. With 6 us
 sleeps it took 14 minutes a corner, because the free-running clock keeps the time step short
 while asleep too. It now sleeps 2.6 us before WAKE and 2.6 us inside INTEGRATE before RESUME,
-and ends three transfers into the signal pass, 11.4 us in all.
+and ends three transfers into the signal pass, 11.4 us in all. A first version slept 0.1 us
+after the logic's reset was released, while the reset synchronizer, which runs on the gated
+clock, was still counting. The first wake then took a clock more, 937.7 ns at every corner in a
+whole sign-off run, so the first sleep now starts 0.5 us after the release.
 
 Capacitor array: Cf_a coupled to Cf_b
 -------------------------------------
