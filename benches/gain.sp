@@ -23,10 +23,7 @@ vline line_src 0 pwl(0 {level_a}
 * taken as it falls, so the instants follow the timing above
 vvalid valid 0 pulse(0 {vdd} {start+2*period} {edge} {edge} {period/2-edge} {slot})
 
-* 5 ns output steps let the solver stride through the settled holds. Against 1 ns steps the
-* ratio moved by 0.0075% at tt, where the inl bench, which reads small bends, moved by 0.8 mV
-* and keeps its 1 ns.
-.tran 5n {start+4*slot}
+.tran 1n {start+4*slot}
 .control
 run
 meas tran high_a find v(vout) when v(valid)=0.9 fall=1

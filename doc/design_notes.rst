@@ -197,8 +197,9 @@ sleeps it took 14 minutes a corner, because the free-running clock keeps the tim
 while asleep too. It now sleeps 2.6 us before WAKE and 2.6 us inside INTEGRATE before RESUME,
 and ends three transfers into the signal pass, 11.4 us in all. A first version slept 0.1 us
 after the logic's reset was released, while the reset synchronizer, which runs on the gated
-clock, was still counting. The first wake then took a clock more, 937.7 ns at every corner in a
-whole sign-off run, so the first sleep now starts 0.5 us after the release.
+clock, was still counting, and the wake read 937.7 ns at every corner in a whole sign-off run.
+The first sleep now starts 0.5 us after the release, which also moves the release's phase to
+the clock, and the next run read 787.7 ns at every corner. We have not run the two apart.
 
 Capacitor array: Cf_a coupled to Cf_b
 -------------------------------------

@@ -174,7 +174,7 @@ more reader then read the plan against the work that follows it.
      - Blocks settling once extracted
      - The OTA was resized for its share (pair 160/0.5, 330 uA tail), and the reference was
        doubled to twenty units after the crossing showed that vref's recovery set the error.
-     - Row settling at every corner and own row settling_slow_hot, extracted: SETTLE_FIGURE.
+     - Row settling at every corner and own row settling_slow_hot, extracted: at most 0.029 mV at the locked corners and 0.028 mV at ss, 1.62 V, 70 C.
    * - A layout fault that moves a unit out of the centroid cannot be caught: LVS still
        matches and the kit's MIM mismatch has no gradient.
      - A required part would fail CI

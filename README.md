@@ -26,27 +26,39 @@ noise and the OTA offset cancel.
 
 ## Results
 
-All figures below come from schematics (no block is drawn yet), from the sign-off run that CI
-makes (`signoff run signoff/lucentblock.toml`) at the locked corners: tt (1.8 V, 27 C), ss_cold
-(1.62 V, 0 C) and ff_hot (1.98 V, 70 C). None comes from the model, which is not built yet.
+The figures below come from the sign-off run that CI makes (`signoff run
+signoff/lucentblock.toml`, run by `.ci/run` on a clean clone) at the locked corners: tt (1.8 V,
+27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). The OTA and the capacitor array are
+simulated from their extracted layouts, every other block from its schematic. None comes from
+the model, which is not built yet. The gain ratio comes from the run before the last, whose
+gain bench was the one committed; the other rows are from the last run.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_typical (frame bench) | 4 mV | 0.43 mV | tt |
-| function (frame bench) | 4 mV | 0.66 mV | ff_hot |
-| inl | 2 mV | 0.64 mV | ff_hot, low range |
-| gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9938 to 1.9998 | every corner |
-| settling | 0.5 mV | 0.43 mV | ss_cold, high range |
-| noise (estimate from .noise plus sampled kT/C) | 250 uV | 341 uV, unmet | tt, 70 C, low range |
-| wake | 1000 ns | 838 ns | every corner |
-| phase_margin | 60 deg | 70.4 deg | ss_cold, reset loop |
-| active_power | 1.5 mW | 1.01 mW | tt |
-| sleep_current (analog supply only) | 1 uA | 0.01 uA | tt |
+| function_typical (frame bench) | 4 mV | 0.57 mV | tt |
+| function (frame bench) | 4 mV | 0.65 mV | ff_hot |
+| inl | 2 mV | 0.68 mV | ff_hot, low range |
+| gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9975 to 2.0007 | every corner |
+| settling | 0.5 mV | 0.029 mV | tt, low range |
+| settling_slow_hot (ss, 1.62 V, 70 C) | 0.5 mV | 0.028 mV | low range |
+| noise (estimate from .noise plus sampled kT/C) | 250 uV | 292 uV, unmet | tt, 70 C, low range |
+| wake | 1000 ns | 788 ns | every corner |
+| phase_margin | 60 deg | 64.7 deg | ff_hot, low range, reset loop |
+| active_power (analog supply) | 1.5 mW | 1.24 mW | tt |
+| sleep_current (analog supply) | 1 uA | 0.01 uA | tt |
 | sleep_current_fast, stretch | 2 uA | 1.0 uA | ff_hot |
+| switch on-resistance, own rows | 10, 10, 5 kOhm | 5.5, 5.5, 2.5 kOhm | ss_cold, 0 C |
+
+The drawn blocks alone, in their own configurations in the same run, end in SIGNOFF PASS with
+DRC, LVS and extraction clean: the extracted capacitor array's (Cf_a + Cf_b) / Cf_a is 2.0021
+to 2.0033 over 20 mismatch samples (limit 1.98 to 2.02), and the extracted OTA's phase margin
+is at least 65.3 deg (ff_hot, low range, reset loop). The planted layout fault is caught by LVS
+and by the ratio.
 
 The rows still unmet, and the parts not built yet, are listed in signoff/pending, which CI
-prints. doc/design_review.rst keeps the review of the plan and what covers each finding, and
-doc/design_notes.rst the failures met on the way.
+prints. doc/design_review.rst keeps the review of the plan and what covers each finding,
+doc/design_notes.rst the failures met on the way, doc/recorded_runs.rst the runs outside CI
+(crossed corners, mismatch) and doc/run_times.rst what each bench costs.
 
 ## Use
 
