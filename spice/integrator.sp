@@ -33,7 +33,7 @@ xfeedback vdd vss vg vout vref phi1 phi1_b range_q cfb_vg cfb_out feedback
 vloop vg ota_in 0
 xota vdd vss vref ota_in vout vbn vbn_cas vbp vbp_cas ota
 
-* wire loads, estimated
+* wire loads between blocks, estimated; the drawn OTA and capacitor array bring their own from extraction
 * vg: summing bus over the sixteen branches; phase nets: one track past every branch
 cwire_vg vg vss 100f
 cwire_vout vout vss 50f
