@@ -30,7 +30,9 @@ xcf vg vout sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m={8+8*range_high}
 xreset_n vg reset vout 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreset_p vg reset_b vout vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* sixteen Cs with the branches' bottom-plate switches side by side: on vg in transfer, on vref in sample
+* sixteen Cs with the branches' bottom-plate switches side by side: on vg in transfer, on vref in sample.
+* One wide device stands for sixteen switches; the kit bins it on its total width, so its
+* resistance is near the branches' rather than equal to it.
 xcs bottom top sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=16
 xbottom_vg bottom reset vg vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xbottom_ref bottom reset_b vref vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
