@@ -464,3 +464,20 @@ and the settling move by less than the runs resolve. At ss_cold the held output 
 about 28 mV lower than before, nearer the bottom of the swing in the signal pass. The INL
 there is 0.11 mV in both ranges and the frame error 0.41 mV (``signoff sim
 signoff/lucentblock.toml inl --corner ss_cold`` and ``frame --corner ss_cold``).
+
+Sign-off time
+-------------
+
+Two clean-clone CI runs took 36.6 and 37.3 minutes on 8 cores against a 30-minute aim. The
+wake bench's three runs started about 17 minutes in, after the rows listed before it, and
+each took about 18 minutes, while from about 23 minutes on only those three runs were left.
+Every transient deck used ngspice's default sparse solver. They now ask for KLU (``.options
+klu``), which ngspice here is built with; the noise and loop decks keep the sparse solver,
+which ``.noise`` needs. Run one at a time beside others (``signoff sim ... --corner tt``, up
+to seven runs at once), the runs with KLU took 27 s (gain), 175 s (inl), 80 s (settle),
+148 s (power), 372 s (frame) and 394 s (wake), against 69, 362, 138, 276, 942 and 1060 s a
+run under the sparse solver in the last CI run, and printed the same figures to the digits
+shown: gain ratio 1.99966, INL 0.3223 and 0.2587 mV (0.3222 and 0.2587 before), settling
+0.0287 and 0.0048 mV, active power 1.23625 mW, frame error 0.5657 mV (0.5656), wake
+787.66 ns. The drawn cells' own sign-offs now run beside the whole readout's instead of
+after it.
