@@ -473,8 +473,8 @@ wake bench's three runs started about 17 minutes in, after the rows listed befor
 each took about 18 minutes, while from about 23 minutes on only those three runs were left.
 Every transient deck used ngspice's default sparse solver. They now ask for KLU (``.options
 klu``), which ngspice here is built with; the noise and loop decks keep the sparse solver,
-which ``.noise`` needs. Run one at a time beside others (``signoff sim ... --corner tt``, up
-to seven runs at once), the runs with KLU took 27 s (gain), 175 s (inl), 80 s (settle),
+which ``.noise`` needs. Run at tt with ``signoff sim`` (inl, settle and power together, seven
+runs at once; frame and wake together; gain alone), the runs with KLU took 27 s (gain), 175 s (inl), 80 s (settle),
 148 s (power), 372 s (frame) and 394 s (wake), against 69, 362, 138, 276, 942 and 1060 s a
 run under the sparse solver in the last CI run, and printed the same figures to the digits
 shown: gain ratio 1.99966, INL 0.3223 and 0.2587 mV (0.3222 and 0.2587 before), settling
