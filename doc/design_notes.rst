@@ -481,3 +481,6 @@ shown: gain ratio 1.99966, INL 0.3223 and 0.2587 mV (0.3222 and 0.2587 before), 
 0.0287 and 0.0048 mV, active power 1.23625 mW, frame error 0.5657 mV (0.5656), wake
 787.66 ns. The drawn cells' own sign-offs now run beside the whole readout's instead of
 after it.
+The next CI run on a clean clone took 23.4 minutes (about 148 CPU-minutes) and printed the
+same figures as the two before it; the wake bench's runs started about 14 minutes in and
+took about 8 minutes.

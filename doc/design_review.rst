@@ -188,7 +188,9 @@ more reader then read the plan against the work that follows it.
      - Open: logic_power in signoff/pending.
    * - CI time: 77 CPU-minutes before extraction, 37 of them the gain bench's 60 runs.
      - Risks the CI limit
-     - The gain bench runs two transfers a range after 0.5 us, 18 s of CPU a run. The wake
-       bench, which now carries two whole readouts, is kept to 12.35 us.
-     - doc/run_times.rst.
+     - The gain bench runs two transfers a range after 0.5 us. The wake bench, which now
+       carries two whole readouts, is kept to 11.4 us. The transient decks use the KLU solver
+       and the drawn cells' sign-offs run beside the readout's: about 148 CPU-minutes, and
+       the last CI run took 23.4 minutes on 8 cores.
+     - doc/run_times.rst; the CI run on a clean clone.
 

@@ -30,8 +30,8 @@ The figures below come from the sign-off run that CI makes (`signoff run
 signoff/lucentblock.toml`, run by `.ci/run` on a clean clone) at the locked corners: tt (1.8 V,
 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). The OTA and the capacitor array are
 simulated from their extracted layouts, every other block from its schematic. None comes from
-the model, which is not built yet. The gain ratio comes from the run before the last, whose
-gain bench was the one committed; the other rows are from the last run.
+the model, which is not built yet. All rows come from the last CI run, which took 23.4 minutes
+on 8 cores (doc/run_times.rst).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
