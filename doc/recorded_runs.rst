@@ -8,9 +8,8 @@ Frame under mismatch
 --------------------
 
 ``make frame-mismatch`` runs the frame bench at tt over ten fixed-seed mismatch samples (seeds
-1 to 10 of ``signoff sim``), with the OTA and the capacitor array extracted. The run below was
-made before the bottom-plate dummy switches were added (design notes, Switch charge pedestal),
-so its pairs still carry the pedestal's share of the error; it has not been repeated since. The worst
+1 to 10 of ``signoff sim``), with the OTA and the capacitor array extracted, on the design of
+the last CI run (bottom-plate dummy switches, twenty-unit reference, KLU solver). The worst
 correlated-pair error over both frames of a run, against the 4 mV limit of the function rows:
 
 .. list-table::
@@ -29,23 +28,26 @@ correlated-pair error over both frames of a run, against the 4 mV limit of the f
      - 9
      - 10
    * - error, mV
-     - 0.63
-     - 0.58
-     - 0.66
-     - 0.62
-     - 0.69
-     - 0.60
-     - 0.71
-     - 0.66
-     - 0.72
      - 0.57
-     - 0.55
+     - 0.52
+     - 0.46
+     - 0.58
+     - 0.46
+     - 0.52
+     - 0.47
+     - 0.57
+     - 0.62
+     - 0.56
+     - 0.46
 
-The worst sample gives 0.72 mV. Mismatch moves the error by about 0.06 mV (one sigma), small
-beside the nominal error. In every run the pairs read low by an amount that shrinks from k = 0
-to k = 7 while the reset pass's held output walks down (at tt in the low range, -0.51 mV at
-1.10 V and -0.34 mV at 1.05 V), which points at the OTA's gain falling towards the top of its
-swing. The run took 139 CPU-minutes, with four runs at once.
+The worst sample gives 0.62 mV (sample 8, low range, k = 2), and mismatch moves the worst
+error by about 0.06 mV (one sigma), small beside the nominal error. In every run every pair
+reads low, by 0.19 % to 0.65 % of its expected value in the high range and 0.27 % to 0.75 % in
+the low range, so most of the error is a gain shortfall common to all samples rather than
+mismatch. The run took 83 CPU-minutes, with four runs at once, 23 minutes in all.
+
+An earlier run of the same target, before the dummy switches, gave 0.72 mV at worst (0.63 mV
+nominal).
 
 Crossed corners
 ---------------
