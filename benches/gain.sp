@@ -23,7 +23,7 @@ vline line_src 0 pwl(0 {level_a}
 * taken as it falls, so the instants follow the timing above
 vvalid valid 0 pulse(0 {vdd} {start+2*period} {edge} {edge} {period/2-edge} {slot})
 
-* KLU solves the same matrix about a third faster than the sparse solver (not for .noise)
+* KLU: the sparse solver's figures in less time (design notes, Sign-off time); .noise needs the sparse solver
 .options klu
 .tran 1n {start+4*slot}
 .control

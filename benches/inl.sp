@@ -69,7 +69,7 @@ iphoto13 diode13 0 {photo}
 iphoto14 diode14 0 {photo}
 iphoto15 diode15 0 {photo}
 
-* KLU solves the same matrix about a third faster than the sparse solver (not for .noise)
+* KLU: the sparse solver's figures in less time (design notes, Sign-off time); .noise needs the sparse solver
 .options klu
 .tran 1n {start+count*slot}
 .control

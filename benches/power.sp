@@ -56,7 +56,7 @@ iphoto15 diode15 0 0.5n
 .ic v(diode0)={vdd-0.2} v(diode1)={vdd-0.2} v(diode2)={vdd-0.2} v(diode3)={vdd-0.2} v(diode4)={vdd-0.2} v(diode5)={vdd-0.2} v(diode6)={vdd-0.2} v(diode7)={vdd-0.2}
 + v(diode8)={vdd-0.2} v(diode9)={vdd-0.2} v(diode10)={vdd-0.2} v(diode11)={vdd-0.2} v(diode12)={vdd-0.2} v(diode13)={vdd-0.2} v(diode14)={vdd-0.2} v(diode15)={vdd-0.2}
 
-* KLU solves the same matrix about a third faster than the sparse solver (not for .noise)
+* KLU: the sparse solver's figures in less time (design notes, Sign-off time); .noise needs the sparse solver
 .options klu
 .tran 1n 6.5u
 .control

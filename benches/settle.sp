@@ -20,7 +20,7 @@ rtransfer transfer_src transfer 500
 vline line_src 0 pwl(0 {level_a} {second-period} {level_a} {second-period+10n} {level_full})
 
 .options reltol=1e-4
-* KLU solves the same matrix about a third faster than the sparse solver (not for .noise)
+* KLU: the sparse solver's figures in less time (design notes, Sign-off time); .noise needs the sparse solver
 .options klu
 .tran 1n {second+period+hold+100n}
 .control

@@ -92,7 +92,7 @@ iphoto_reference15 rdiode15 0 0.2n
 + v(rdiode0)={vdd-0.2} v(rdiode1)={vdd-0.2} v(rdiode2)={vdd-0.2} v(rdiode3)={vdd-0.2} v(rdiode4)={vdd-0.2} v(rdiode5)={vdd-0.2} v(rdiode6)={vdd-0.2} v(rdiode7)={vdd-0.2}
 + v(rdiode8)={vdd-0.2} v(rdiode9)={vdd-0.2} v(rdiode10)={vdd-0.2} v(rdiode11)={vdd-0.2} v(rdiode12)={vdd-0.2} v(rdiode13)={vdd-0.2} v(rdiode14)={vdd-0.2} v(rdiode15)={vdd-0.2}
 
-* KLU solves the same matrix about a third faster than the sparse solver (not for .noise)
+* KLU: the sparse solver's figures in less time (design notes, Sign-off time); .noise needs the sparse solver
 .options klu
 .tran 1n 11.4u
 .control

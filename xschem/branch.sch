@@ -125,4 +125,4 @@ C {lab_pin.sym} 420 810 0 1 {name=p90 lab=bottom}
 C {lab_pin.sym} 380 780 0 0 {name=p91 lab=phi2}
 C {lab_pin.sym} 420 750 0 1 {name=p92 lab=bottom}
 C {lab_pin.sym} 420 780 0 1 {name=p93 lab=vref}
-T {dummy, shorted on bottom: turned off as phi2 rises, it returns the channel charge that MBOTVG takes from the summing node. 2.5 um, not 4, because MBOTREF and the Cf reset already inject about a quarter of that charge the other way} 440 820 0 0 0.2 0.2 {}
+T {dummy, shorted on bottom: turned off as phi2 rises, it returns the channel charge that MBOTVG takes from the summing node. 2.5 um, not 4, because MBOTREF and the Cf reset already inject about a quarter of that charge the other way: at ff_hot, low range, 2 um left +32 mV on vout and 4 um -85 mV} 440 820 0 0 0.2 0.2 {}

@@ -57,7 +57,7 @@ C {lab_pin.sym} 1220 870 0 1 {name=l38 lab=mirror}
 C {lab_pin.sym} 1180 900 0 0 {name=l39 lab=vbn_cas}
 C {lab_pin.sym} 1220 930 0 1 {name=l40 lab=sink_a}
 C {lab_pin.sym} 1220 900 0 1 {name=l41 lab=vss}
-T {wide-swing cascodes at 62 uA, L=1 for output resistance} 1260 940 0 0 0.2 0.2 {}
+T {wide-swing cascodes at 61 uA (tt, .op), L=1 for output resistance} 1260 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNCB L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l42 lab=out}
 C {lab_pin.sym} -20 1200 0 0 {name=l43 lab=vbn_cas}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l46 lab=sink_a}
 C {lab_pin.sym} 1180 1200 0 0 {name=l47 lab=mirror}
 C {lab_pin.sym} 1220 1230 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1220 1200 0 1 {name=l49 lab=vss}
-T {lvt mirror at 62 uA, 4.4 uA/um against 4.2 in the first cut, so the same vdsat: lower model thermal noise than nfet_01v8 at equal gm. vdsat 0.16 V leaves room for a 0.4 V output at ss} 1260 1240 0 0 0.2 0.2 {}
+T {lvt mirror at 61 uA (tt, .op), 4.3 uA/um against 4.2 in the first cut, so the same vdsat: lower model thermal noise than nfet_01v8 at equal gm. vdsat 0.16 V leaves room for a 0.4 V output at ss} 1260 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=MNMB L=1 W=14 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l50 lab=sink_b}
 C {lab_pin.sym} -20 1500 0 0 {name=l51 lab=mirror}
