@@ -57,7 +57,8 @@ readout's, add about 2 minutes (DRC, LVS, extraction, 20 ratio runs and 12 loop 
 layout fault rebuilt twice), and the tests about 1 minute.
 
 The whole CI run took 23.4 minutes (1404 s), of which the readout's spec check took 22.3
-minutes. Sign-off starts the wake bench's three runs about 14 minutes in, after the runs of
+minutes. The next CI run, on a commit that changed comments only, took 25.3 minutes (1517 s)
+and printed the same figures. Sign-off starts the wake bench's three runs about 14 minutes in, after the runs of
 the rows listed before it, and they end the run about 8 minutes later. Before the transient
 decks used KLU, two CI runs took 36.6 and 37.3 minutes for about 240 CPU-minutes. On a machine
 with 2 cores the same work would take about 75 minutes.
