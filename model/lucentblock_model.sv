@@ -1,0 +1,145 @@
+`timescale 1ns / 1ps
+
+// Real-number model of the lucentblock readout, driven by the sequencer's pins. Each line falls
+// from its reset level with the charge its photocurrent has taken off the diode. At the end of
+// sample the model takes the selected lines against vref and computes the held value from the
+// range's gain, pedestal and polynomial; in transfer the output moves there at the OTA's slew
+// rate and time constant. Every parameter comes from block runs at one corner (measure.model).
+module lucentblock_model #(
+    // pixel: line = LINE_RESET - CONVERSION q - CONVERSION_SQUARE q^2, q in fC
+    parameter real LINE_RESET        = 1.04,
+    parameter real CONVERSION        = 0.0,
+    parameter real CONVERSION_SQUARE = 0.0,
+
+    // reference: vref = VREF + (VREF_ASLEEP - VREF) exp(-t / TAU_WAKE) after bias_en rises
+    parameter real VREF        = 0.9,
+    parameter real VREF_ASLEEP = 0.9,
+    parameter real TAU_WAKE    = 50.0,
+
+    // held value: V0 + PEDESTAL n + GAIN x + SQUARE x^2 + CUBE x^3, x = sum of (line - vref)
+    parameter real V0_HIGH       = 0.9,
+    parameter real PEDESTAL_HIGH = 0.0,
+    parameter real GAIN_HIGH     = 0.0625,
+    parameter real SQUARE_HIGH   = 0.0,
+    parameter real CUBE_HIGH     = 0.0,
+    parameter real V0_LOW        = 0.9,
+    parameter real PEDESTAL_LOW  = 0.0,
+    parameter real GAIN_LOW      = 0.125,
+    parameter real SQUARE_LOW    = 0.0,
+    parameter real CUBE_LOW      = 0.0,
+
+    // output in sample (Cf shorted), and asleep
+    parameter real SAMPLE_HIGH = 0.9,
+    parameter real SAMPLE_LOW  = 0.9,
+    parameter real ASLEEP      = 0.0,
+
+    // settling: first order, slew limited (ns, V/ns)
+    parameter real TAU_HIGH  = 5.0,
+    parameter real SLEW_HIGH = 0.1,
+    parameter real TAU_LOW   = 5.0,
+    parameter real SLEW_LOW  = 0.1,
+
+    // sampled noise of one held value, V rms; NOISE_ON = 0 for a noiseless run
+    parameter real    NOISE_HIGH = 0.0,
+    parameter real    NOISE_LOW  = 0.0,
+    parameter integer NOISE_ON   = 0,
+    parameter integer NOISE_SEED = 1,
+
+    // time steps of the lines and of the output, ns
+    parameter real LINE_STEP = 1.0,
+    parameter real STEP      = 0.25
+) (
+    input  logic        bias_en,
+    input  logic        pixel_reset,
+    input  logic        sample,
+    input  logic        transfer,
+    input  logic        range_q,
+    input  logic [15:0] select,
+    input  real         iphoto [16],
+    output real         line [16],
+    output real         vout
+);
+
+  localparam int PIXELS = 16;
+
+  real    charge [PIXELS];  // fC taken off each diode since its reset
+  real    vref;
+  real    held, target;
+  real    decay_high, decay_low;
+  real    x;
+  integer count;
+  integer seed = NOISE_SEED;
+  realtime awake_since = 0.0;
+
+  function automatic real line_level(real q);
+    return LINE_RESET - CONVERSION * q - CONVERSION_SQUARE * q * q;
+  endfunction
+
+  function automatic real held_value(logic high, real sum, integer selected);
+    if (high)
+      return V0_HIGH + PEDESTAL_HIGH * selected + GAIN_HIGH * sum + SQUARE_HIGH * sum * sum
+             + CUBE_HIGH * sum * sum * sum;
+    return V0_LOW + PEDESTAL_LOW * selected + GAIN_LOW * sum + SQUARE_LOW * sum * sum
+           + CUBE_LOW * sum * sum * sum;
+  endfunction
+
+  function automatic real normal();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  initial begin
+    foreach (charge[i]) charge[i] = 0.0;
+    decay_high = $exp(-STEP / TAU_HIGH);
+    decay_low  = $exp(-STEP / TAU_LOW);
+    held = ASLEEP;
+    vout = ASLEEP;
+  end
+
+  always @(posedge bias_en) awake_since = $realtime;
+
+  // Pixels, stepped in time
+  always begin
+    #(LINE_STEP);
+    for (int i = 0; i < PIXELS; i++) begin
+      if (pixel_reset) charge[i] = 0.0;
+      else charge[i] += iphoto[i] * LINE_STEP * 1.0e6;  // A ns in fC
+      line[i] = line_level(charge[i]);
+    end
+  end
+
+  // Held value, taken as sample ends
+  always @(negedge sample) begin
+    if (bias_en) vref = VREF + (VREF_ASLEEP - VREF) * $exp(-($realtime - awake_since) / TAU_WAKE);
+    else vref = VREF_ASLEEP;
+    x = 0.0;
+    count = 0;
+    for (int i = 0; i < PIXELS; i++)
+      if (select[i]) begin
+        x += line[i] - vref;
+        count++;
+      end
+    held = held_value(range_q, x, count);
+    if (NOISE_ON != 0) held += (range_q ? NOISE_HIGH : NOISE_LOW) * normal();
+  end
+
+  // Output: reset level in sample, the held value in transfer and hold
+  always begin
+    #(STEP);
+    if (!bias_en) target = ASLEEP;
+    else if (sample) target = range_q ? SAMPLE_HIGH : SAMPLE_LOW;
+    else if (transfer) target = held;
+    else target = vout;
+    if (target != vout) vout = settle(vout, target, range_q);
+  end
+
+  function automatic real settle(real now, real goal, logic high);
+    real step, limit;
+    if (goal - now < 1.0e-9 && now - goal < 1.0e-9) return goal;
+    step  = (goal - now) * (1.0 - (high ? decay_high : decay_low));
+    limit = (high ? SLEW_HIGH : SLEW_LOW) * STEP;
+    if (step > limit) step = limit;
+    if (step < -limit) step = -limit;
+    return now + step;
+  endfunction
+
+endmodule
