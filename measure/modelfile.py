@@ -6,7 +6,8 @@ from pathlib import Path
 
 from measure.cli import MeasureError
 
-MODEL = "model/lucentblock_model.sv"
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model" / "lucentblock_model.sv"
 NAME = re.compile(r"^[A-Z][A-Z0-9_]*$")
 INTEGERS = {"NOISE_ON", "NOISE_SEED"}
 

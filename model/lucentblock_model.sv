@@ -6,10 +6,12 @@
 // range's gain, pedestal and polynomial; in transfer the output moves there at the OTA's slew
 // rate and time constant. Every parameter comes from block runs at one corner (measure.model).
 module lucentblock_model #(
-    // pixel: line = LINE_RESET - CONVERSION q - CONVERSION_SQUARE q^2, q in fC
-    parameter real LINE_RESET        = 1.04,
-    parameter real CONVERSION        = 0.0,
+    // pixel: line = LINE_RESET - CONVERSION q - CONVERSION_SQUARE q^2, q in fC, with q taken
+    // LINE_LAG ns late for the follower's lag
+    parameter real LINE_RESET        = 1.03,
+    parameter real CONVERSION        = 0.042,
     parameter real CONVERSION_SQUARE = 0.0,
+    parameter real LINE_LAG          = 9.0,
 
     // reference: vref = VREF + (VREF_ASLEEP - VREF) exp(-t / TAU_WAKE) after bias_en rises
     parameter real VREF        = 0.9,
@@ -103,7 +105,7 @@ module lucentblock_model #(
     for (int i = 0; i < PIXELS; i++) begin
       if (pixel_reset) charge[i] = 0.0;
       else charge[i] += iphoto[i] * LINE_STEP * 1.0e6;  // A ns in fC
-      line[i] = line_level(charge[i]);
+      line[i] = line_level(charge[i] - iphoto[i] * LINE_LAG * 1.0e6);
     end
   end
 
