@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/lucentblock.toml
 
-.PHONY: all deps netlists logic frame test check clean layout layout-png frame-mismatch crossed
+.PHONY: all deps netlists logic frame test check clean layout layout-png frame-mismatch crossed model-parameters
 
 all: deps netlists logic layout
 
@@ -85,3 +85,9 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_rc_low,ff_rc_high
 crossed: all
 	signoff sim crossed/crossed.toml settle loop switches inl power wake --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossed/benches
 	signoff sim crossed/crossed.toml gain --corner $(CROSSINGS) --samples 2 -j 3 --out build/crossed/gain
+
+# The model's parameters at tt, from the model bench's block runs, for runs of the model
+# outside sign-off (the scene); the file says which run wrote it
+model-parameters: all
+	signoff sim $(CONFIG) model --corner tt --out build/model-parameters
+	cp build/model-parameters/spec/model/tt/model_parameters.txt model/parameters_tt.txt
