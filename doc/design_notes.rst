@@ -78,6 +78,22 @@ pass keeps the frame, one inside it loses the frame. With WAKE a clock shorter, 
 four clocks after start now falls 30 ns into the reset pass, so that case expects the frame
 lost. The pulse three clocks after start still falls in WAKE and keeps it.
 
+Sleep in the last measurement of the reset pass
+-----------------------------------------------
+
+The sequencer acts on a sleep two clocks after power_down rises. A short pulse in the transfer
+or the valid half of the hold of measurement 7 of the reset pass therefore reached it in
+INTEGRATE, after the pass had ended, and it kept the frame and went through RESUME. The host
+saw seven valid measurements, and its next start ran the signal pass of the same frame with
+eight, while a pulse in any earlier measurement loses the frame. The logic bench found it
+(scenarios pulse_in_last_reset_transfer_clock_low and pulse_during_last_reset_valid). The
+sequencer now counts the first two clocks of INTEGRATE in its phase register. A sleep event
+there began while the pass still ran, so the frame is lost and the start request dropped, as
+for any sleep in a pass. This also drops a frame whose sleep begins in the last half clock of
+the pass, after the eighth valid has fallen. The frame, wake and power benches sleep more than
+a clock after the reset pass ends, and an Icarus run of their pin waveforms gives the same
+WAKE and valid edges as before the change.
+
 Noise bench DC paths
 --------------------
 

@@ -92,28 +92,38 @@ module sequencer (
           if (index == 3'd0 && phase == 2'd1) request_next = 1'b0;
         end
 
+      // phase counts the first two clocks after the reset pass and then stays at 2. A sleep
+      // event in those clocks began while the pass still ran, so the frame is lost.
       INTEGRATE:
         if (sleep_event) begin
-          state_next = RESUME;
           phase_next = 2'd0;
+          if (phase == 2'd2) begin
+            state_next = RESUME;
+          end else begin
+            state_next   = IDLE;
+            request_next = 1'b0;
+          end
         end else if (wanted) begin
           state_next = PASS;
           phase_next = 2'd0;
           index_next = 3'd0;
           pass_next  = 1'b1;
+        end else if (phase != 2'd2) begin
+          phase_next = phase + 2'd1;
         end
 
       RESUME:
         if (sleep_event) begin
           phase_next = 2'd0;
         end else if (phase == 2'd1) begin
-          phase_next = 2'd0;
           if (wanted) begin
             state_next = PASS;
+            phase_next = 2'd0;
             index_next = 3'd0;
             pass_next  = 1'b1;
           end else begin
             state_next = INTEGRATE;
+            phase_next = 2'd2;
           end
         end else begin
           phase_next = phase + 2'd1;
