@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/lucentblock.toml
 
-.PHONY: all deps netlists logic frame test check clean layout layout-png frame-mismatch crossed
+.PHONY: all deps netlists logic logic-bench frame test check clean layout layout-png frame-mismatch crossed
 
 all: deps netlists logic layout
 
@@ -30,6 +30,10 @@ logic: build/logic/lucentblock_logic.vvp
 build/logic/lucentblock_logic.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/logic
 	iverilog -g2012 -s lucentblock_logic -o $@ $^
+
+# the sequencer's self-checking testbench around the model, with the reset test
+logic-bench:
+	sh benches/logic_bench.sh build/logic-bench
 
 # drawn cells: each adds its GDS to layout and its picture to layout-png
 layout: build/layout/caparray.gds build/layout/ota.gds

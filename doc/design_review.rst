@@ -45,7 +45,7 @@ First review
      - Blocks function in an allowed sequence
      - RESUME: no pixel reset, the first signal sample 500 ns or more after the release.
      - Frame bench (a sleep inside each integration), wake bench (RESUME), RTL test
-       test_sleep_with_start_keeps_frame.
+       test_sleep_with_start_keeps_frame, logic bench (sleep in INTEGRATE and in RESUME).
    * - The pixels integrate through both passes; with swings taken from the reset level, vout
        leaves the OTA's range at ss_cold and the bench reads 50 to 110 mV off.
      - False fails of function
@@ -56,7 +56,8 @@ First review
        charge step (11 mV high, 22 mV low).
      - Degrades every ADC sample
      - valid falls on the falling edge in mid-hold, 62 ns before phi2 opens.
-     - RTL test test_frame_timing; the frame bench reads vout at valid's fall.
+     - RTL test test_frame_timing; the frame bench reads vout at valid's fall; the logic
+       bench checks every fall, and its planted fault moves the fall to the rising edge.
    * - Settling at ss, 1.62 V, 70 C: with currents fixed by iref the loop slows to about
        16 ns; a Cf_b parked on one plate loads vout or vg.
      - Blocks settling off the locked corners
@@ -70,7 +71,8 @@ First review
      - An abort flag set by the pin asynchronously and passed to the sequencer through a
        two-stage synchronizer, valid and busy gated by the pin and the flag, asynchronous reset
        with synchronous release.
-     - RTL test test_short_pulse_leaves_no_valid.
+     - RTL test test_short_pulse_leaves_no_valid; logic bench (power_down in every state,
+       pulses in sample, transfer and hold).
    * - The reset loop crosses near 64 MHz and was not measured; a 2.5 kOhm switch on 0.4 pF
        leaves about 20 degrees.
      - Degrades stability
@@ -111,12 +113,12 @@ Second review
      - Corrupts output on an error
      - valid and busy are gated by the latched flag until the sequencer has acted on it.
      - RTL test test_short_pulse_leaves_no_valid (pulses in both halves of the clock) and the
-       case of a pulse during valid.
+       case of a pulse during valid; logic bench.
    * - start raised with power_down in INTEGRATE is seen before the sleep, so the signal pass
        starts and is aborted.
      - Loses a frame
      - start passes one synchronizer stage more than power_down.
-     - RTL test test_sleep_with_start_keeps_frame, together and one clock apart.
+     - RTL test test_sleep_with_start_keeps_frame, together and one clock apart; logic bench.
    * - The settle bench took its final value at valid's fall, which hides a slow tail.
      - Blocks settling
      - The settle bench holds phi2 for 1.2 us and takes the final value 2 ns before phi2 opens.
