@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PIXELS = 16
 LINES = [f"line{pixel}" for pixel in range(PIXELS)]
 MEASUREMENTS = 8
-TRANSFER_MEASUREMENTS = 9
+TRANSFER_MEASUREMENTS = 10
 NOISE_FILES = ("noise_held.raw", "noise_sampled.raw")
 
 # Wake: vref within this of its final level, as the settling row's error
@@ -181,12 +181,12 @@ def settling(time, vout, begin, end):
 def fit_pixel(transfers, photo, reset_end):
     """Line level against charge taken off the diode, both ranges' runs together.
 
-    The empty measurement loads no line, so only the eight selected ones count. A line lags its
+    The empty measurements load no line, so only the eight selected ones count. A line lags its
     diode by the follower's time constant, which shows as a term in the photocurrent.
     """
     charge, level, current = [], [], []
     for transfer in transfers:
-        for sample, line in zip(transfer.samples[1:], transfer.lines[1:]):
+        for sample, line in zip(transfer.samples[1:-1], transfer.lines[1:-1]):
             charge.append(photo[transfer.high] * (sample - reset_end) * 1e15)
             level.append(line)
             current.append(photo[transfer.high] * 1e9)
@@ -199,12 +199,18 @@ def fit_pixel(transfers, photo, reset_end):
 
 
 def fit_held(transfer, vref):
-    """V0 from the empty measurement; pedestal, gain and polynomial from the eight selected ones."""
-    v0 = transfer.vout[0]
-    x = PIXELS * (np.array(transfer.lines[1:]) - vref)
-    y = np.array(transfer.vout[1:]) - v0
+    """V0 and the unselected lines' leak from the two empty measurements; pedestal, gain and
+    polynomial from the eight selected ones between them."""
+    empty = PIXELS * (np.array([transfer.lines[0], transfer.lines[-1]]) - vref)
+    if abs(empty[1] - empty[0]) < 0.5:
+        raise MeasureError("the lines move too little between the empty measurements to give the leak")
+    unselected = (transfer.vout[-1] - transfer.vout[0]) / (empty[1] - empty[0])
+    v0 = transfer.vout[0] - unselected * empty[0]
+    x = PIXELS * (np.array(transfer.lines[1:-1]) - vref)
+    y = np.array(transfer.vout[1:-1]) - v0
     (offset, gain, square, cube), residual = least_squares([np.ones_like(x), x, x ** 2, x ** 3], y)
-    return {"V0": v0, "PEDESTAL": offset / PIXELS, "GAIN": gain, "SQUARE": square, "CUBE": cube}, residual
+    return {"V0": v0, "UNSELECTED": unselected, "PEDESTAL": offset / PIXELS, "GAIN": gain,
+            "SQUARE": square, "CUBE": cube}, residual
 
 
 def fit_wake(raw):
@@ -380,6 +386,8 @@ def measure(args):
     lines.append(figure("gain_low", parameters["GAIN_LOW"], 6))
     lines.append(figure("pedestal_high_mv", parameters["PEDESTAL_HIGH"] * 1e3))
     lines.append(figure("pedestal_low_mv", parameters["PEDESTAL_LOW"] * 1e3))
+    lines.append(figure("unselected_high_mv_per_v", parameters["UNSELECTED_HIGH"] * 1e3))
+    lines.append(figure("unselected_low_mv_per_v", parameters["UNSELECTED_LOW"] * 1e3))
     lines.append(figure("fit_high_mv", residuals["high"] * 1e3))
     lines.append(figure("fit_low_mv", residuals["low"] * 1e3))
     lines.append(figure("conversion_mv_per_fc", parameters["CONVERSION"] * 1e3))

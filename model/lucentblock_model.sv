@@ -18,14 +18,17 @@ module lucentblock_model #(
     parameter real VREF_ASLEEP = 0.9,
     parameter real TAU_WAKE    = 50.0,
 
-    // held value: V0 + PEDESTAL n + GAIN x + SQUARE x^2 + CUBE x^3, x = sum of (line - vref)
-    parameter real V0_HIGH       = 0.9,
-    parameter real PEDESTAL_HIGH = 0.0,
+    // held value: V0 + PEDESTAL n + GAIN x + SQUARE x^2 + CUBE x^3 + UNSELECTED u, where x and u
+    // sum (line - vref) over the n selected lines and over the others
+    parameter real V0_HIGH         = 1.0,
+    parameter real UNSELECTED_HIGH = 0.0,
+    parameter real PEDESTAL_HIGH   = 0.0,
     parameter real GAIN_HIGH     = 0.0625,
     parameter real SQUARE_HIGH   = 0.0,
     parameter real CUBE_HIGH     = 0.0,
-    parameter real V0_LOW        = 0.9,
-    parameter real PEDESTAL_LOW  = 0.0,
+    parameter real V0_LOW          = 1.0,
+    parameter real UNSELECTED_LOW  = 0.0,
+    parameter real PEDESTAL_LOW    = 0.0,
     parameter real GAIN_LOW      = 0.125,
     parameter real SQUARE_LOW    = 0.0,
     parameter real CUBE_LOW      = 0.0,
@@ -68,7 +71,7 @@ module lucentblock_model #(
   real    vref;
   real    held, target;
   real    decay_high, decay_low;
-  real    x;
+  real    x, u;
   integer count;
   integer seed = NOISE_SEED;
   realtime awake_since = 0.0;
@@ -77,12 +80,12 @@ module lucentblock_model #(
     return LINE_RESET - CONVERSION * q - CONVERSION_SQUARE * q * q;
   endfunction
 
-  function automatic real held_value(logic high, real sum, integer selected);
+  function automatic real held_value(logic high, real sum, real others, integer selected);
     if (high)
       return V0_HIGH + PEDESTAL_HIGH * selected + GAIN_HIGH * sum + SQUARE_HIGH * sum * sum
-             + CUBE_HIGH * sum * sum * sum;
+             + CUBE_HIGH * sum * sum * sum + UNSELECTED_HIGH * others;
     return V0_LOW + PEDESTAL_LOW * selected + GAIN_LOW * sum + SQUARE_LOW * sum * sum
-           + CUBE_LOW * sum * sum * sum;
+           + CUBE_LOW * sum * sum * sum + UNSELECTED_LOW * others;
   endfunction
 
   function automatic real normal();
@@ -114,13 +117,15 @@ module lucentblock_model #(
     if (bias_en) vref = VREF + (VREF_ASLEEP - VREF) * $exp(-($realtime - awake_since) / TAU_WAKE);
     else vref = VREF_ASLEEP;
     x = 0.0;
+    u = 0.0;
     count = 0;
     for (int i = 0; i < PIXELS; i++)
       if (select[i]) begin
         x += line[i] - vref;
         count++;
       end
-    held = held_value(range_q, x, count);
+      else u += line[i] - vref;
+    held = held_value(range_q, x, u, count);
     if (NOISE_ON != 0) held += (range_q ? NOISE_HIGH : NOISE_LOW) * normal();
   end
 

@@ -33,8 +33,11 @@ def test_pixel_fit_recovers_conversion_and_lag():
     photo = {1: 3.2e-9, 0: 1.6e-9}
     transfers = []
     for high in (1, 0):
-        samples = reset_end + 0.44e-6 + 375e-9 * np.arange(9)
+        samples = reset_end + 0.44e-6 + 375e-9 * np.arange(10)
         lines = [pixel_line(photo[high] * (sample - reset_end) * 1e15, photo[high]) for sample in samples]
+        # the empty measurements load no line, so they sit off the curve and must be left out
+        lines[0] += 1e-3
+        lines[-1] += 1e-3
         transfers.append(FakeTransfer(high, samples, lines))
     values, residual = model.fit_pixel(transfers, photo, reset_end)
     assert values["CONVERSION"] == pytest.approx(0.042, rel=1e-3)
@@ -46,18 +49,33 @@ def test_pixel_fit_recovers_conversion_and_lag():
 
 # Held value
 
-def test_held_fit_recovers_gain_pedestal_and_polynomial():
+def held_case(leak=-5e-4):
     vref = 1.0
-    lines = [1.03] + list(1.02 - 0.05 * np.arange(8))
-    x = 16 * (np.array(lines[1:]) - vref)
+    lines = [1.03] + list(1.02 - 0.05 * np.arange(8)) + [0.62]
+    x = 16 * (np.array(lines[1:-1]) - vref)
     v0 = 0.998
-    vout = [v0] + list(v0 + 16 * 70e-6 + 0.1238 * x - 2.5e-4 * x ** 2 - 1.4e-5 * x ** 3)
-    held, residual = model.fit_held(FakeTransfer(0, range(9), lines, vout, vref), vref)
-    assert held["V0"] == pytest.approx(v0)
+    vout = ([v0 + leak * 16 * 0.03] + list(v0 + 16 * 70e-6 + 0.1238 * x - 2.5e-4 * x ** 2 - 1.4e-5 * x ** 3)
+            + [v0 + leak * 16 * -0.38])
+    return FakeTransfer(0, range(10), lines, vout, vref), vref, v0
+
+
+@pytest.mark.parametrize("leak", [-5e-4, 5e-4])
+def test_held_fit_recovers_gain_pedestal_leak_and_polynomial(leak):
+    transfer, vref, v0 = held_case(leak)
+    held, residual = model.fit_held(transfer, vref)
+    assert held["V0"] == pytest.approx(v0, abs=1e-9)
+    assert held["UNSELECTED"] == pytest.approx(leak, rel=1e-6)
     assert held["GAIN"] == pytest.approx(0.1238, rel=1e-6)
     assert held["PEDESTAL"] == pytest.approx(70e-6, rel=1e-4)
     assert held["SQUARE"] == pytest.approx(-2.5e-4, rel=1e-3)
     assert residual < 1e-9
+
+
+def test_held_fit_refuses_lines_that_never_move():
+    transfer, vref, _ = held_case()
+    transfer.lines[-1] = transfer.lines[0]
+    with pytest.raises(MeasureError, match="too little"):
+        model.fit_held(transfer, vref)
 
 
 # Settling

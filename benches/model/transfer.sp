@@ -1,4 +1,4 @@
-model transfer: one empty measurement, then eight with all sixteen pixels selected and lit alike
+model transfer: eight measurements with all sixteen pixels selected and lit alike, between two empty ones
 
 .include spice/pixel_array.sp
 .include spice/integrator.sp
@@ -17,9 +17,9 @@ xint vdd 0 vref vout sample transfer range_q vbn vbn_cas vbp vbp_cas
 + integrator
 cadc vout 0 1p
 
-* timing: awake from the operating point, pixels held in reset until 250 ns, then nine
-* measurements of 375 ns; the first selects nothing
-.param period=125n edge=0.3n reset_end=250n start={reset_end+period} slot={3*period} count=9
+* timing: awake from the operating point, pixels held in reset until 250 ns, then ten
+* measurements of 375 ns; the first and the last select nothing
+.param period=125n edge=0.3n reset_end=250n start={reset_end+period} slot={3*period} count=10
 venable enable_src 0 {vdd}
 renable enable_src bias_en 500
 vreset reset_src 0 pwl(0 {vdd} {reset_end} {vdd} {reset_end+edge} 0)
@@ -31,8 +31,10 @@ rtransfer transfer_src transfer 500
 vrange range_src 0 {vdd*range_high}
 rrange range_src range_q 500
 
-* select: none in the first measurement, all from the second; changed while sample is low
-vselect select_src 0 pwl(0 0 {start+slot-period/2} 0 {start+slot-period/2+edge} {vdd})
+* select: none in the first and last measurements, all in between; changed while sample is low.
+* The last one shows what the unselected lines, by then far from vref, leak into the output.
+vselect select_src 0 pwl(0 0 {start+slot-period/2} 0 {start+slot-period/2+edge} {vdd}
++ {start+9*slot-period/2} {vdd} {start+9*slot-period/2+edge} 0)
 rselect0 select_src sel0 500
 rselect1 select_src sel1 500
 rselect2 select_src sel2 500
