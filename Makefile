@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/lucentblock.toml
 
-.PHONY: all deps netlists logic frame test check clean layout layout-png frame-mismatch crossed
+.PHONY: all deps netlists logic frame test check clean layout layout-png frame-mismatch crossed scene
 
 all: deps netlists logic layout
 
@@ -85,3 +85,11 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_rc_low,ff_rc_high
 crossed: all
 	signoff sim crossed/crossed.toml settle loop switches inl power wake --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossed/benches
 	signoff sim crossed/crossed.toml gain --corner $(CROSSINGS) --samples 2 -j 3 --out build/crossed/gain
+
+# A 32x32 scene through the sequencer and the real-number model, rebuilt by OMP. The model
+# takes the tt parameters once its bench has written them, and its defaults until then.
+SCENE_PARAMETERS := $(wildcard model/parameters_tt.txt)
+
+scene: deps
+	$(PYTHON) -m measure.scene --out build/scene $(if $(SCENE_PARAMETERS),--parameters $(SCENE_PARAMETERS))
+	cp build/scene/scene.png doc/scene.png

@@ -58,7 +58,8 @@ and by the ratio.
 The rows still unmet, and the parts not built yet, are listed in signoff/pending, which CI
 prints. doc/design_review.rst keeps the review of the plan and what covers each finding,
 doc/design_notes.rst the failures met on the way, doc/recorded_runs.rst the runs outside CI
-(crossed corners, mismatch) and doc/run_times.rst what each bench costs.
+(crossed corners, mismatch) and doc/run_times.rst what each bench costs. doc/scene.rst records
+the reconstruction PSNR of a 32x32 scene run through the real-number model (`make scene`).
 
 ## Use
 
