@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/lucentblock.toml
 
-.PHONY: all deps netlists logic logic-bench frame test check clean layout layout-png frame-mismatch crossed model-parameters
+.PHONY: all deps netlists logic logic-bench frame test check clean layout layout-png frame-mismatch crossed model-parameters scene
 
 all: deps netlists logic layout
 
@@ -95,3 +95,11 @@ crossed: all
 model-parameters: all
 	signoff sim $(CONFIG) model --corner tt --out build/model-parameters
 	cp build/model-parameters/spec/model/tt/model_parameters.txt model/parameters_tt.txt
+
+# A 32x32 scene through the sequencer and the real-number model, rebuilt by OMP. The model
+# takes the tt parameters once its bench has written them, and its defaults until then.
+SCENE_PARAMETERS := $(wildcard model/parameters_tt.txt)
+
+scene: deps
+	$(PYTHON) -m measure.scene --out build/scene $(if $(SCENE_PARAMETERS),--parameters $(SCENE_PARAMETERS))
+	cp build/scene/scene.png doc/scene.png
