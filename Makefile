@@ -57,6 +57,11 @@ frame: all
 	signoff sim $(CONFIG) frame --corner tt
 	cat build/signoff/lucentblock.sim.frame/spec/frame/tt/post.log
 
+# sequencer through the stock flow: figures on stdout, reports and logs in build/flow
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
 test: all
 	$(PYTHON) -m pytest -q tests
 

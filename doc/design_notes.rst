@@ -484,3 +484,101 @@ after it.
 The next CI run on a clean clone took 23.4 minutes (about 148 CPU-minutes) and printed the
 same figures as the two before it; the wake bench's runs started about 14 minutes in and
 took about 8 minutes.
+
+Flow
+----
+
+The sequencer goes through the kit's stock OpenROAD flow for sky130hd by ``flow/run.sh``,
+which ``make flow`` runs into build/flow and the sign-off's flow bench runs into its own
+folder. Synthesis reads the SystemVerilog with Yosys's slang front end. The flow repairs
+timing at two library corners, ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, with the
+SDC's 5% derate and 0.2 ns of hold margin. These are the kit's slowest and fastest libraries
+near the specification's range of 1.62 to 1.98 V and 0 to 70 C. The routed design is then timed again at each
+corner on its own, with the parasitics that the flow extracted and the derate set once more.
+Host pins carry a fifth of the period (25 ns) as their largest input and output delay and
+zero as their least. The run also counts what the detailed router and check_antennas leave,
+and runs the kit's KLayout deck with its front-end rules, which the flow's own DRC leaves out,
+to catch npc.2 beside the tie cell. That count is recorded and not judged.
+
+Power is taken at the typical library (25 C, 1.8 V) from VCDs of the routed netlist, run in
+Icarus on the kit's functional cell models with flip-flops and latches switching 1 ns after
+their clock. The active window is one frame with the shortest integration the sequencer
+allows. That is the reset pass, a new start as soon as busy falls, and the signal pass, 7.4 us
+in all, so the logic is busy for most of it. The sleep window is 20 us with power_down high
+and the clock still running into the gate. report_power leaves out the clock pin's own net,
+whose driver is outside the block, so its capacitance is added as C V^2 f. The testbench
+fails unless the netlist gives sixteen valid pulses in the frame and no unknown output.
+
+The table holds the figures of ``signoff sim signoff/lucentblock.toml flow`` on the routed
+layout with its extracted parasitics. The run took 4.1 minutes on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss corner
+     - ff corner
+   * - Worst setup slack
+     - 0 ns or more
+     - 34.31 ns
+     - 36.35 ns
+   * - Worst hold slack, removal included
+     - 0 ns or more
+     - 0.861 ns
+     - 0.201 ns
+   * - Routing and antenna violations
+     - 0
+     - 0
+     -
+   * - Items of the kit's DRC with front-end rules
+     - recorded
+     - 0
+     -
+   * - Active power, tt library
+     - 0.1 mW
+     - 0.0581 mW
+     -
+   * - Sleep current, tt library
+     - 0.3 uA
+     - 0.207 uA
+     -
+   * - Cells, without fill and taps
+     -
+     - 548
+     -
+
+The tree starts at the gate's AND and has two levels of clkbuf_16. Its latency to the
+registers is 1.02 to 1.18 ns at ss and 0.37 to 0.45 ns at ff. The gate's own clock-gating
+setup and hold checks, and the latch that holds its enable, are among the paths that the
+slacks above cover. Of the 0.207 uA asleep, 0.125 uA is the latch's clock pin, 0.003 uA the
+AND, 0.078 uA the clock pin's net (5.4 fF) and 0.001 uA leakage. Global and detailed routing
+take about two minutes of the run, most of it finding pin access, which both do.
+
+Clock tree ahead of the gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first routed run let clock tree synthesis start at the clk pin. It put two clkbuf_16
+between the pin and the gate's AND, and a branch of clkbuf_16 delay buffers to the gate's
+latch to balance it. All of them run while the logic sleeps, and the cells of that run drew
+7.1 uA asleep against 0.3 uA. The tree now starts at the gate's output (``-clk_nets
+gated_clk``), so the pin drives only the latch and the AND.
+
+Clock gate pulled into the middle of its tree
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Clock tree synthesis moves a clock gate to the middle of the net it drives. The clk net then
+ran from the pin at the die's edge to the centre, 13.7 fF in all, and charging it at 8 MHz
+took 0.20 uA of the 0.33 uA that run drew asleep. A script after clock tree synthesis
+(``gate_by_clock_pin.tcl`` beside the flow's configuration) puts every cell on clk back onto
+the pin and legalizes it again. The long wire is now gated_clk, which switches only while the
+logic is awake.
+
+Detailed routing time
+~~~~~~~~~~~~~~~~~~~~~
+
+With the cells side by side at 25% utilization, the detailed router met about 300 met1 shorts
+and spacing errors in its first pass. It needed five passes, the last a slow single-threaded
+one for a few shorts, and the flow took over six minutes on two cores. Two free sites beside
+every cell in placement cut the first pass to 95 errors, the router now finishes in four
+passes of about 70 s together, and the whole bench takes about four minutes.
