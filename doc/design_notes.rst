@@ -510,7 +510,7 @@ whose driver is outside the block, so its capacitance is added as C V^2 f. The t
 fails unless the netlist gives sixteen valid pulses in the frame and no unknown output.
 
 The table holds the figures of ``signoff sim signoff/lucentblock.toml flow`` on the routed
-layout with its extracted parasitics. The run took 4.1 minutes on two cores.
+layout with its extracted parasitics. The run took 3.6 minutes on two cores.
 
 .. list-table::
    :header-rows: 1

@@ -57,7 +57,7 @@ klayout -b -r "$drc_deck" -rd input="$results/6_final.gds" -rd top_cell=lucentbl
     -rd report="$out/feol_drc.lyrdb" -rd feol=1 -rd thr=1 > "$out/feol_drc.log" 2>&1 \
     || fail "the kit's DRC failed, see $out/feol_drc.log"
 
-# Activity of the routed netlist: flip-flops and latches switch 1 ns after their clock
+# Activity of the routed netlist, with flip-flops and latches switching 1 ns after their clock
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$out/activity.vvp" \
     "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$results/6_final.v" "$root/flow/activity_tb.sv" \
     > "$out/activity_build.log" 2>&1 || fail "the netlist does not compile, see $out/activity_build.log"
