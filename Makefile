@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/lucentblock.toml
 
-.PHONY: all deps netlists logic frame test check clean layout layout-png frame-mismatch crossed
+.PHONY: all deps netlists logic frame test check clean layout layout-png frame-mismatch crossed datasheet-plots
 
 all: deps netlists logic layout
 
@@ -85,3 +85,16 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_rc_low,ff_rc_high
 crossed: all
 	signoff sim crossed/crossed.toml settle loop switches inl power wake --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossed/benches
 	signoff sim crossed/crossed.toml gain --corner $(CROSSINGS) --samples 2 -j 3 --out build/crossed/gain
+
+# Datasheet plots from runs at tt, two cores at most. The settle bench runs at 27 C only. The
+# noise row is unmet (signoff/pending), so signoff sim ends non-zero on that bench, and the plot
+# script then needs every figure of all four runs.
+DATASHEET := build/datasheet
+
+datasheet-plots: all
+	signoff sim $(CONFIG) inl --corner tt --samples 0 -j 2 --out $(DATASHEET)/inl
+	signoff sim $(CONFIG) settle --corner tt --samples 0 --at temp=27 -j 2 --out $(DATASHEET)/settle
+	signoff sim $(CONFIG) noise --corner tt --samples 0 -j 2 --out $(DATASHEET)/noise \
+		|| echo "signoff sim ended non-zero on the noise bench, whose row is pending"
+	signoff sim $(CONFIG) wake --corner tt --samples 0 -j 1 --out $(DATASHEET)/wake
+	$(PYTHON) doc/plots/plots.py $(DATASHEET) doc

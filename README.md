@@ -60,6 +60,9 @@ prints. doc/design_review.rst keeps the review of the plan and what covers each 
 doc/design_notes.rst the failures met on the way, doc/recorded_runs.rst the runs outside CI
 (crossed corners, mismatch) and doc/run_times.rst what each bench costs.
 
+The datasheet, doc/datasheet.rst, gives the pins, timing, operating conditions and these
+results, with curves at tt that `make datasheet-plots` draws into doc/.
+
 ## Use
 
 On a fresh machine with the SKY130 kit, ngspice, xschem, Icarus Verilog, Magic, KLayout and
