@@ -183,8 +183,9 @@ after the release.
 Results
 -------
 
-The figures come from the last CI run, a clean-clone run of ``.ci/run`` at commit 68b367f,
-which runs ``signoff run`` on the readout's configuration and on the drawn cells' own. In every
+The figures are those of the README (section Results) and come from the last CI run, a
+clean-clone run of ``.ci/run`` at commit 68b367f, which runs ``signoff run`` on the readout's
+configuration and on the drawn cells' own. In every
 transistor bench the OTA and the capacitor array are simulated from their extracted layouts
 (capacitance only) and every other block from its schematic, which the table calls "core
 extracted". The frame, wake and power benches also run the sequencer's RTL in Icarus through
