@@ -61,6 +61,9 @@ doc/design_notes.rst the failures met on the way, doc/recorded_runs.rst the runs
 (crossed corners, mismatch) and doc/run_times.rst what each bench costs. doc/scene.rst records
 the reconstruction PSNR of a 32x32 scene run through the real-number model (`make scene`).
 
+The datasheet, doc/datasheet.rst, gives the pins, timing, operating conditions and these
+results, with curves at tt that `make datasheet-plots` draws into doc/.
+
 ## Use
 
 On a fresh machine with the SKY130 kit, ngspice, xschem, Icarus Verilog, Magic, KLayout and
