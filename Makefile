@@ -62,7 +62,6 @@ frame: all
 	cat build/signoff/lucentblock.sim.frame/spec/frame/tt/post.log
 
 # sequencer through the stock flow: figures on stdout, reports and logs in build/flow
-.PHONY: flow
 flow:
 	flow/run.sh build/flow
 

@@ -96,22 +96,21 @@ module logic_bench;
   realtime release_time = 0.0;
 
   function automatic real expected_output(input logic [15:0] row, input logic high);
-    real reference, sum;
-    int  selected;
+    real reference, d, total;
     reference = model.VREF
         + (model.VREF_ASLEEP - model.VREF) * $exp(-($realtime - release_time) / model.TAU_WAKE);
-    sum = 0.0;
-    selected = 0;
-    for (int i = 0; i < 16; i++)
-      if (row[i]) begin
-        sum += line[i] - reference;
-        selected++;
-      end
-    if (high)
-      return model.V0_HIGH + model.PEDESTAL_HIGH * selected + model.GAIN_HIGH * sum
-             + model.SQUARE_HIGH * sum * sum + model.CUBE_HIGH * sum * sum * sum;
-    return model.V0_LOW + model.PEDESTAL_LOW * selected + model.GAIN_LOW * sum
-           + model.SQUARE_LOW * sum * sum + model.CUBE_LOW * sum * sum * sum;
+    total = high ? model.V0_HIGH : model.V0_LOW;
+    for (int i = 0; i < 16; i++) begin
+      d = line[i] - reference;
+      if (!row[i]) total += (high ? model.UNSELECTED_HIGH : model.UNSELECTED_LOW) * d;
+      else if (high)
+        total += model.PEDESTAL_HIGH + model.GAIN_HIGH * d + model.SQUARE_HIGH * d * d
+                 + model.CUBE_HIGH * d * d * d;
+      else
+        total += model.PEDESTAL_LOW + model.GAIN_LOW * d + model.SQUARE_LOW * d * d
+                 + model.CUBE_LOW * d * d * d;
+    end
+    return total;
   endfunction
 
   // Sleep and release

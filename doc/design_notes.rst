@@ -174,7 +174,7 @@ diodes' own shot noise, which is the pixel's dark noise, as readout noise.
 The noise bench now takes the sampled term from one ``.noise`` on a noiseless probe of
 (Cs/Cf) times the sum of the sixteen branch voltages, less the charge on Cp. The three sources
 seen at both instants (the replica, the bias block's vbn and the OTA) each get an ``.ac``
-transfer in both states, weighted by |a1 + a2 exp(-j 2 pi f dt)|^2 before the pair weight, in
+transfer in both states, weighted by ``|a1 + a2 exp(-j 2 pi f dt)|^2`` before the pair weight, in
 measure.noise. A slow vref step gives -0.99 at the output in the low range and 0.002 in the
 high range, as 1 - 16 Cs/Cf predicts. Cp comes from the vref-to-vout gain 1 + Cp/Cf in the
 circuit: 0.39 pF in transfer and 0.21 pF with both phases off, which the Cf reset term uses.
@@ -500,6 +500,42 @@ after it.
 The next CI run on a clean clone took 23.4 minutes (about 148 CPU-minutes) and printed the
 same figures as the two before it; the wake bench's runs started about 14 minutes in and
 took about 8 minutes.
+
+Model agreement
+---------------
+
+The model bench (measure.model with the decks in benches/model/) fits the real-number model
+from two transfer runs, one per range, each with eight measurements of all sixteen lines
+selected between two empty ones, a wake run of the bias block and the pixel array, and the
+noise deck at the corner. It then runs the reset pass of one frame twice, on the transistors
+with the sequencer co-simulated and on the model in Icarus, and compares the held outputs. The
+OTA and capacitor array are extracted in every run. Three things had to change before the two
+met the specification's 1.2 mV at ff_hot.
+
+Lines lag their diodes. The first fit took each line as a quadratic in the charge taken off its
+diode and gave 0.87 mV at tt (``signoff sim ... model --corner tt``). Its residuals showed
+that the empty measurement, which loads no line, sits off the curve, and that a line falling
+faster reads higher because the follower lags its diode (about 9 ns at tt and 12 ns at
+ff_hot). The empty measurements are now left out of the pixel fit and the lag is a term of its
+own, which took the fit's residual from 0.47 mV to 0.02 mV and the agreement at tt to 0.58 mV.
+
+The nonlinearity belongs to each branch. At ff_hot the model then read 0.8 to 1.5 mV high,
+more as the lines fell. A transfer run at ff_hot with half the branches selected, made outside
+the bench, was missed by up to 0.82 mV by a polynomial in the summed charge and by 0.15 mV by
+one in each line's own distance from vref, because the switches' charge follows their own
+line. With every line equal the two forms fit the same data, so the model now adds the
+polynomial branch by branch. The second empty measurement gives the unselected lines' leak into
+the output, which came out small (0.02 mV per volt at ff_hot in the low range).
+
+The last 1.1 mV was ngspice's charge tolerance. A copy of the segment with PWL sources in place
+of the sequencer, at ff_hot, agreed with the fit within 0.14 mV, so the fit was right and the
+two runs disagreed. With the default chgtol of 1e-14 C the time-step control lets a transfer
+lose about 1 fC, which is 1.2 mV at the output in the low range, and the logic-driven run took
+other steps than the PWL one. With chgtol=1e-16 the held output of the transfer run moved by
+1.0 mV and the remaining difference fell to 0.2 to 0.3 mV. The model's transfer and segment
+decks now set chgtol=1e-16, and the bench at ff_hot gives 0.20 mV. The other benches keep the
+default tolerance and were not run again with the tighter one, so their figures may carry an
+error of that size.
 
 Flow
 ----

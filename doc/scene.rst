@@ -45,12 +45,14 @@ as the peak.
 Result
 ------
 
-The figures come from the real-number model with its default parameters, because
-model/parameters_tt.txt did not exist yet. The model's default CONVERSION is zero, which keeps
-every line at its reset level, so the scene takes a nominal 40 mV/fC (a 20 fF junction and a
-follower gain near 0.8) and sets it on the model. The defaults also make the model ideal, with
-no noise and no nonlinearity, and every pair then equals GAIN_HIGH times the selected swings
-exactly. The PSNR is therefore that of the reconstruction alone at ratio 0.5.
+The figures come from ``make scene`` on the real-number model with the parameters in
+model/parameters_tt.txt, which ``make model-parameters`` wrote from the model bench's block runs
+at tt (1.8 V, 27 C, OTA and capacitor array extracted, the other blocks from schematics). That
+file is noiseless for the bench's comparison with the transistors; the scene switches the
+model's sampled noise on (NOISE_ON = 1, seed 1), so every held value carries the noise that the
+bench's .noise runs gave (132 uV rms in the high range). The pairs also carry the model's
+pedestal, the branch polynomial and the lines' lag, which is why the worst pair differs from
+GAIN_HIGH times the selected swings by 1.4 mV.
 
 .. list-table::
    :header-rows: 1
@@ -58,24 +60,23 @@ exactly. The PSNR is therefore that of the reconstruction alone at ratio 0.5.
    * - Figure
      - Value
    * - PSNR, peak 400 mV
-     - 29.94 dB
+     - 29.37 dB
    * - largest swing
-     - 280.5 mV
+     - 280.4 mV
    * - brightest photocurrent
-     - 0.905 nA
+     - 0.898 nA
    * - pair span
      - 7750 ns
-   * - worst pair against Phi times the swings
-     - 0.0000 mV
+   * - worst pair against GAIN_HIGH times Phi times the swings
+     - 1.45 mV
    * - run time, one core
-     - 75 s
+     - 82 s
 
-The run was ``make scene`` (``python3 -m measure.scene --out build/scene``) on the model with
-its defaults, which also writes the picture below and a summary into build/scene. Once the model's bench writes
-model/parameters_tt.txt, ``make scene`` passes it to the model, and the PSNR above must be
-recorded again from that run.
+An earlier run of the same scene on the model's ideal defaults (no noise, no nonlinearity, a
+nominal 40 mV/fC) gave 29.94 dB, so nearly all of the loss is the reconstruction's own at ratio
+0.5 with three atoms, and the analog chain costs about 0.6 dB.
 
 .. figure:: scene.png
 
    The scene's swings and their OMP reconstruction, from ``make scene`` on the real-number
-   model with its default parameters.
+   model with the tt parameters and its sampled noise.

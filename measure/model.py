@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,7 @@ PIXELS = 16
 LINES = [f"line{pixel}" for pixel in range(PIXELS)]
 MEASUREMENTS = 8
 TRANSFER_MEASUREMENTS = 10
-NOISE_FILES = ("noise_held.raw", "noise_sampled.raw")
+RANGES = (("high", 1), ("low", 0))
 
 # Wake: vref within this of its final level, as the settling row's error
 WAKE_BAND = 0.5e-3
@@ -144,11 +145,12 @@ class Transfer:
             self.lines.append(float(np.mean(edges.line_levels(time, vectors, LINES, sample_falls, fall))))
             self.vref.append(edges.value_at(time, vectors["vref"], sample - edges.LINE_LEAD))
             self.vout.append(edges.value_at(time, vectors["vout"], fall))
-        last = edges.last_before(transfer_rises, valid_falls[-1])
+        # the step: the last selected measurement, the largest
+        last = edges.last_before(transfer_rises, valid_falls[-2])
         if last is None:
-            raise MeasureError(f"{raw}: no transfer before the last valid fall")
+            raise MeasureError(f"{raw}: no transfer before the last selected measurement")
         self.sample_level = edges.value_at(time, vectors["vout"], last - 5e-9)
-        self.tau, self.slew = settling(time, vectors["vout"], last, valid_falls[-1])
+        self.tau, self.slew = settling(time, vectors["vout"], last, valid_falls[-2])
 
 
 def settling(time, vout, begin, end):
@@ -200,16 +202,23 @@ def fit_pixel(transfers, photo, reset_end):
 
 def fit_held(transfer, vref):
     """V0 and the unselected lines' leak from the two empty measurements; pedestal, gain and
-    polynomial from the eight selected ones between them."""
+    polynomial from the eight selected ones between them.
+
+    The nonlinearity is taken branch by branch, as a polynomial in each line's distance d from
+    vref, because the switches' charge follows their own line: with half the branches selected
+    a polynomial in the summed charge missed by up to 0.8 mV at ff_hot. With every line equal,
+    as here, the two forms fit alike.
+    """
     empty = PIXELS * (np.array([transfer.lines[0], transfer.lines[-1]]) - vref)
     if abs(empty[1] - empty[0]) < 0.5:
         raise MeasureError("the lines move too little between the empty measurements to give the leak")
     unselected = (transfer.vout[-1] - transfer.vout[0]) / (empty[1] - empty[0])
     v0 = transfer.vout[0] - unselected * empty[0]
-    x = PIXELS * (np.array(transfer.lines[1:-1]) - vref)
+    distance = np.array(transfer.lines[1:-1]) - vref
     y = np.array(transfer.vout[1:-1]) - v0
-    (offset, gain, square, cube), residual = least_squares([np.ones_like(x), x, x ** 2, x ** 3], y)
-    return {"V0": v0, "UNSELECTED": unselected, "PEDESTAL": offset / PIXELS, "GAIN": gain,
+    columns = [PIXELS * distance ** power for power in range(4)]
+    (pedestal, gain, square, cube), residual = least_squares(columns, y)
+    return {"V0": v0, "UNSELECTED": unselected, "PEDESTAL": pedestal, "GAIN": gain,
             "SQUARE": square, "CUBE": cube}, residual
 
 
@@ -234,8 +243,7 @@ def fit_wake(raw):
 
 # Noise, from the noise bench's deck and script at this corner
 
-def noise_of_pair(folder, header, netlist, high):
-    simulate(folder, "benches/noise.sp", header, netlist, [("range_high", int(high))])
+def noise_of_pair(folder):
     done = subprocess.run([sys.executable, "-m", "measure.noise", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)
     if done.returncode != 0:
@@ -312,6 +320,7 @@ def parser():
     result.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="corner header ($SIGNOFF_HEADER)")
     result.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="cells ($SIGNOFF_NETLIST)")
     result.add_argument("--no-noise", action="store_true", help="leave the .noise runs out (while working)")
+    result.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each (default 2)")
     return result
 
 
@@ -327,15 +336,27 @@ def measure(args):
             raise MeasureError(f"no file at {path}")
     lines = []
 
-    # gain, pedestal, polynomial, pixel and settling, both ranges
+    # Block runs and the transistors' segment, two at a time: they share nothing until the fits,
+    # and the model bench is the last to finish in a CI run
     transfer_deck = "benches/model/transfer.sp"
+    segment_deck = "benches/model/segment.sp"
+    runs = {f"transfer_{name}": (transfer_deck, [("range_high", high)]) for name, high in RANGES}
+    runs["segment"] = (segment_deck, [])
+    if not args.no_noise:
+        runs.update({f"noise_{name}": ("benches/noise.sp", [("range_high", high)]) for name, high in RANGES})
+    runs["wake"] = ("benches/model/wake.sp", [])
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        started = {name: pool.submit(simulate, folder / name, deck, header, netlist, parameters)
+                   for name, (deck, parameters) in runs.items()}
+        for job in started.values():
+            job.result()
+
+    # gain, pedestal, polynomial, pixel and settling, both ranges
     photo = {}
     transfers = []
-    for high in (1, 0):
-        run_folder = simulate(folder / f"transfer_{'high' if high else 'low'}", transfer_deck, header, netlist,
-                              [("range_high", high)])
+    for name, high in RANGES:
         photo[high] = deck_parameter(transfer_deck, "photo_unit") * (1 + high)
-        transfers.append(Transfer(run_folder / "transfer.raw", high))
+        transfers.append(Transfer(folder / f"transfer_{name}" / "transfer.raw", high))
     reset_end = deck_parameter(transfer_deck, "reset_end")
     vref = float(np.mean([transfer.vref[0] for transfer in transfers]))
     parameters, pixel_residual = fit_pixel(transfers, photo, reset_end)
@@ -351,16 +372,15 @@ def measure(args):
         parameters[f"SLEW_{suffix}"] = transfer.slew * 1e-9
 
     # wake of the bias lines and vref
-    wake_folder = simulate(folder / "wake", "benches/model/wake.sp", header, netlist)
-    asleep, wake, tau_wake = fit_wake(wake_folder / "wake.raw")
+    asleep, wake, tau_wake = fit_wake(folder / "wake" / "wake.raw")
     parameters["VREF_ASLEEP"] = vref + asleep
     parameters["TAU_WAKE"] = tau_wake * 1e9
 
     # sampled noise of one held value: the pair's, less the square root of two
     noise = {}
     if not args.no_noise:
-        for high in (1, 0):
-            noise[high] = noise_of_pair(folder / f"noise_{'high' if high else 'low'}", header, netlist, high)
+        for name, high in RANGES:
+            noise[high] = noise_of_pair(folder / f"noise_{name}")
         parameters["NOISE_HIGH"] = noise[1] / math.sqrt(2)
         parameters["NOISE_LOW"] = noise[0] / math.sqrt(2)
     parameters["NOISE_ON"] = 0
@@ -371,9 +391,7 @@ def measure(args):
         f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C; OTA and capacitor array extracted"])
 
     # the segment on transistors and on the model, noiseless as the transistors' transient is
-    segment_deck = "benches/model/segment.sp"
-    segment_folder = simulate(folder / "segment", segment_deck, header, netlist)
-    transistors = transistor_segment(segment_folder / "segment.raw")
+    transistors = transistor_segment(folder / "segment" / "segment.raw")
     model = model_segment(folder / "segment_model", parameters, segment_deck)
     table = ["k  transistors_v  model_v  difference_mv"]
     for k, ((_, level), (_, model_level)) in enumerate(zip(transistors, model)):

@@ -32,8 +32,8 @@ SPARSITY = 3
 # The brightest pixel's line falls this much below its reset level by the last signal sample
 DROP = 0.38
 
-# The model's default CONVERSION is 0, which leaves every line at its reset level. We then
-# take 40 mV/fC (a 20 fF junction and a follower gain near 0.8) and say so in the summary.
+# Without a parameter file we take 40 mV/fC (a 20 fF junction and a follower gain near 0.8)
+# and say so in the summary.
 NOMINAL_CONVERSION = 0.04
 
 PNG_LIMIT = 100_000
@@ -231,6 +231,9 @@ def parameters(path):
     """Model parameter values, with where the conversion came from."""
     values = modelfile.read(path) if path is not None else {}
     if values.get("CONVERSION", 0.0) > 0:
+        # the bench's file is noiseless for its comparison; the scene samples the noise it took
+        if "NOISE_HIGH" in values:
+            values["NOISE_ON"] = 1
         return values, "model"
     values["CONVERSION"] = NOMINAL_CONVERSION
     return values, "nominal"

@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
 // Real-number model of the lucentblock readout, driven by the sequencer's pins. Each line falls
-// from its reset level with the charge its photocurrent has taken off the diode. At the end of
-// sample the model takes the selected lines against vref and computes the held value from the
-// range's gain, pedestal and polynomial; in transfer the output moves there at the OTA's slew
-// rate and time constant. Every parameter comes from block runs at one corner (measure.model).
+// from its reset level with the charge its photocurrent has taken off the diode. As sample ends,
+// every selected branch adds a charge that is a polynomial in its line's distance from vref, and
+// in transfer the output moves to the held value at the OTA's slew rate and time constant. Every
+// parameter comes from block runs at one corner (measure.model).
 module lucentblock_model #(
     // pixel: line = LINE_RESET - CONVERSION q - CONVERSION_SQUARE q^2, q in fC, with q taken
     // LINE_LAG ns late for the follower's lag
@@ -18,8 +18,8 @@ module lucentblock_model #(
     parameter real VREF_ASLEEP = 0.9,
     parameter real TAU_WAKE    = 50.0,
 
-    // held value: V0 + PEDESTAL n + GAIN x + SQUARE x^2 + CUBE x^3 + UNSELECTED u, where x and u
-    // sum (line - vref) over the n selected lines and over the others
+    // held value: V0 + PEDESTAL n + sum over the n selected lines of (GAIN d + SQUARE d^2 + CUBE d^3)
+    // + UNSELECTED times the sum of d over the others, with d = line - vref
     parameter real V0_HIGH         = 1.0,
     parameter real UNSELECTED_HIGH = 0.0,
     parameter real PEDESTAL_HIGH   = 0.0,
@@ -71,8 +71,6 @@ module lucentblock_model #(
   real    vref;
   real    held, target;
   real    decay_high, decay_low;
-  real    x, u;
-  integer count;
   integer seed = NOISE_SEED;
   realtime awake_since = 0.0;
 
@@ -80,12 +78,9 @@ module lucentblock_model #(
     return LINE_RESET - CONVERSION * q - CONVERSION_SQUARE * q * q;
   endfunction
 
-  function automatic real held_value(logic high, real sum, real others, integer selected);
-    if (high)
-      return V0_HIGH + PEDESTAL_HIGH * selected + GAIN_HIGH * sum + SQUARE_HIGH * sum * sum
-             + CUBE_HIGH * sum * sum * sum + UNSELECTED_HIGH * others;
-    return V0_LOW + PEDESTAL_LOW * selected + GAIN_LOW * sum + SQUARE_LOW * sum * sum
-           + CUBE_LOW * sum * sum * sum + UNSELECTED_LOW * others;
+  function automatic real branch_charge(logic high, real d);
+    if (high) return GAIN_HIGH * d + SQUARE_HIGH * d * d + CUBE_HIGH * d * d * d;
+    return GAIN_LOW * d + SQUARE_LOW * d * d + CUBE_LOW * d * d * d;
   endfunction
 
   function automatic real normal();
@@ -116,16 +111,10 @@ module lucentblock_model #(
   always @(negedge sample) begin
     if (bias_en) vref = VREF + (VREF_ASLEEP - VREF) * $exp(-($realtime - awake_since) / TAU_WAKE);
     else vref = VREF_ASLEEP;
-    x = 0.0;
-    u = 0.0;
-    count = 0;
+    held = range_q ? V0_HIGH : V0_LOW;
     for (int i = 0; i < PIXELS; i++)
-      if (select[i]) begin
-        x += line[i] - vref;
-        count++;
-      end
-      else u += line[i] - vref;
-    held = held_value(range_q, x, u, count);
+      if (select[i]) held += (range_q ? PEDESTAL_HIGH : PEDESTAL_LOW) + branch_charge(range_q, line[i] - vref);
+      else held += (range_q ? UNSELECTED_HIGH : UNSELECTED_LOW) * (line[i] - vref);
     if (NOISE_ON != 0) held += (range_q ? NOISE_HIGH : NOISE_LOW) * normal();
   end
 

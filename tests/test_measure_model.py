@@ -52,9 +52,9 @@ def test_pixel_fit_recovers_conversion_and_lag():
 def held_case(leak=-5e-4):
     vref = 1.0
     lines = [1.03] + list(1.02 - 0.05 * np.arange(8)) + [0.62]
-    x = 16 * (np.array(lines[1:-1]) - vref)
+    d = np.array(lines[1:-1]) - vref
     v0 = 0.998
-    vout = ([v0 + leak * 16 * 0.03] + list(v0 + 16 * 70e-6 + 0.1238 * x - 2.5e-4 * x ** 2 - 1.4e-5 * x ** 3)
+    vout = ([v0 + leak * 16 * 0.03] + list(v0 + 16 * (70e-6 + 0.1238 * d - 4e-3 * d ** 2 - 3.6e-3 * d ** 3))
             + [v0 + leak * 16 * -0.38])
     return FakeTransfer(0, range(10), lines, vout, vref), vref, v0
 
@@ -67,7 +67,8 @@ def test_held_fit_recovers_gain_pedestal_leak_and_polynomial(leak):
     assert held["UNSELECTED"] == pytest.approx(leak, rel=1e-6)
     assert held["GAIN"] == pytest.approx(0.1238, rel=1e-6)
     assert held["PEDESTAL"] == pytest.approx(70e-6, rel=1e-4)
-    assert held["SQUARE"] == pytest.approx(-2.5e-4, rel=1e-3)
+    assert held["SQUARE"] == pytest.approx(-4e-3, rel=1e-4)
+    assert held["CUBE"] == pytest.approx(-3.6e-3, rel=1e-4)
     assert residual < 1e-9
 
 

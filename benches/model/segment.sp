@@ -59,9 +59,12 @@ iphoto15 diode15 0 0.678n
 .ic v(diode0)={vdd-0.2} v(diode1)={vdd-0.2} v(diode2)={vdd-0.2} v(diode3)={vdd-0.2} v(diode4)={vdd-0.2} v(diode5)={vdd-0.2} v(diode6)={vdd-0.2} v(diode7)={vdd-0.2}
 + v(diode8)={vdd-0.2} v(diode9)={vdd-0.2} v(diode10)={vdd-0.2} v(diode11)={vdd-0.2} v(diode12)={vdd-0.2} v(diode13)={vdd-0.2} v(diode14)={vdd-0.2} v(diode15)={vdd-0.2}
 
-* KLU: the sparse solver's figures in less time (design notes, Sign-off time)
-.options klu
-.tran 1n {stop}
+* KLU: the sparse solver's figures in less time (design notes, Sign-off time). The default
+* charge tolerance of 1e-14 C lets a transfer lose about 1 fC, 1.2 mV of held output in the low
+* range at ff_hot, against which the model is compared (design notes, Model agreement)
+.options klu chgtol=1e-16
+* steps up to 5 ns between the logic's edges: the held values moved under 0.01 mV at ff_hot
+.tran 1n {stop} 0 5n
 .control
 run
 let vout = v(vout)
