@@ -68,14 +68,17 @@ flow:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The drawn cells' own sign-offs run beside the whole readout's, whose last runs (the wake
-# bench) leave most cores idle; their logs are printed after it, and any failure fails check
-check: test
+# The tests and the drawn cells' own sign-offs run beside the whole readout's sign-off, which
+# keeps most cores busy only until its last runs; their logs are printed after it, and any
+# failure fails check
+check: all
 	@mkdir -p build
-	@signoff run signoff/caparray.toml > build/caparray.signoff.log 2>&1 & caparray=$$!; \
+	@$(PYTHON) -m pytest -q tests > build/test.log 2>&1 & tests=$$!; \
+	signoff run signoff/caparray.toml > build/caparray.signoff.log 2>&1 & caparray=$$!; \
 	signoff run signoff/ota.toml > build/ota.signoff.log 2>&1 & ota=$$!; \
 	status=0; \
 	echo "signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; \
+	wait $$tests || status=1; echo "pytest tests"; cat build/test.log; \
 	wait $$caparray || status=1; echo "signoff run signoff/caparray.toml"; cat build/caparray.signoff.log; \
 	wait $$ota || status=1; echo "signoff run signoff/ota.toml"; cat build/ota.signoff.log; \
 	exit $$status

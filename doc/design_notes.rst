@@ -190,6 +190,53 @@ followers), vbn 105 uV (the bias diodes) and the Cf reset 122 uV. The kit's MOS 
 low, and the reset formula reads above a ``.noise`` of the reset switch's own share (114
 against 76 uV at 27 C). The row stays in signoff/pending with its figure.
 
+Once the rest of the specification was built, the low range at 70 C read 292.4 uV with the
+core extracted (CI run at commit 68b367f). Its terms were sampled 159 uV (line sinks and
+pixel followers, then the branch switches' kT/C), held 159 uV (the OTA), Cf reset 122 uV,
+vref 112 uV (replica sinks and followers) and vbn 87 uV (the bias diodes). The Cf reset and
+the switches' kT/C are fixed by Cs and Cf, so the attempts below narrow the bands of the
+others. Each was run on the noise bench at tt, 70 C, low range, and on the settle bench at ss,
+1.62 V, 70 C, where settling is tightest (``signoff sim`` with the OTA and capacitor array
+extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Noise, uV
+     - Outcome
+   * - 4
+     - line filter 250 fF to 750 fF, vref decoupling 15 pF to 30 pF, a 2 pF MOS capacitor on
+       vbn, OTA load 6 to 8 units of 1.03 pF
+     - 261.3
+     - sampled 144, held 142, vref 88, vbn 69; settling 0.18 mV (low range); wake 788 ns at
+       tt and ss_cold
+   * - 5
+     - as 4, with 10 load units
+     - 254.2
+     - settling 0.89 mV (low) and 0.67 mV (high), over 0.5 mV; with vref back at 15 pF it was
+       1.43 mV, so the load is the cause
+   * - 6
+     - as 4, with vref 45 pF, vbn 6 pF and a 1.5 pF line filter
+     - 249.9
+     - settling 0.78 mV (low); 0.76 mV with vbn back at 2 pF and 0.20 mV with vref back at
+       30 pF, so twenty reference units no longer recover 45 pF within the transfer
+   * - 7 (kept)
+     - as 6, with thirty reference units (the first ten of the twenty doubled, 150 uA)
+     - 248.9
+     - sampled 137, held 141, vref 73, vbn 57, Cf reset 122; settling 0.08 mV (low) and
+       0.34 mV (high); phase margin 69.4 deg at ff_hot; wake 788 ns at ss_cold; active power
+       1.33 mW at tt; the planted reference fault still gives 5.2 to 7.3 mV
+
+The kept design meets the row by 1.1 uV, which is thin. Its larger vref capacitor wakes more
+slowly: the model bench's wake run now puts vref within 0.5 mV 604 ns after the release at tt
+(139 ns before), which is still before the first sample ends, and the first measurement of the
+model's segment is the one furthest from the transistors (0.41 mV at tt). What is left is mostly fixed: the Cf
+reset (122 uV) and the switches' kT/C (about 104 uV of the sampled term) follow from Cs and
+Cf, and the OTA's share of the held term falls only with more load, which the OTA's slew and
+the settling row do not allow without more OTA current.
+
 Reset pfet leakage at the fast, hot corner
 ------------------------------------------
 
@@ -507,7 +554,7 @@ Model agreement
 The model bench (measure.model with the decks in benches/model/) fits the real-number model
 from two transfer runs, one per range, each with eight measurements of all sixteen lines
 selected between two empty ones, a wake run of the bias block and the pixel array, and the
-noise deck at the corner. It then runs the reset pass of one frame twice, on the transistors
+noise deck at the corner. It then runs the start of a reset pass twice, on the transistors
 with the sequencer co-simulated and on the model in Icarus, and compares the held outputs. The
 OTA and capacitor array are extracted in every run. Three things had to change before the two
 met the specification's 1.2 mV at ff_hot.
@@ -532,10 +579,13 @@ of the sequencer, at ff_hot, agreed with the fit within 0.14 mV, so the fit was 
 two runs disagreed. With the default chgtol of 1e-14 C the time-step control lets a transfer
 lose about 1 fC, which is 1.2 mV at the output in the low range, and the logic-driven run took
 other steps than the PWL one. With chgtol=1e-16 the held output of the transfer run moved by
-1.0 mV and the remaining difference fell to 0.2 to 0.3 mV. The model's transfer and segment
-decks now set chgtol=1e-16, and the bench at ff_hot gives 0.20 mV. The other benches keep the
-default tolerance and were not run again with the tighter one, so their figures may carry an
-error of that size.
+1.0 mV and the remaining difference fell to 0.2 to 0.3 mV, and the bench at ff_hot gave
+0.20 mV. That run took 9 minutes alone, and the CI run with it took 29.8 minutes. The decks
+now set chgtol=1e-15, whose held values in the transfer run stay within 0.2 mV of those at
+1e-16, the segment stops after the pass's sixth measurement, and the runs go two at a time.
+The bench at ff_hot then gives 0.25 mV in about 5 CPU-minutes. The other benches keep the
+default tolerance and were not run again with a tighter one, so their figures may carry an
+error of up to about 1 mV.
 
 Flow
 ----

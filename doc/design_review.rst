@@ -33,7 +33,7 @@ First review
      - Blocks noise
      - The noise bench gives the pair. It adds the per-branch sampled noise from ``.noise``
        in the sample state, the held output noise in transfer, and the Cf reset term.
-     - Row noise. Still open: 196 to 341 uV against 250 uV, in signoff/pending.
+     - Row noise: 248.9 uV at tt, 70 C in the low range after the attempts in the design notes.
    * - Switches at vref and vg (0.85 to 0.95 V) have almost no overdrive as nfet_01v8 or as a
        pfet_01v8 with its well at vdd, at ss, 1.62 V, 0 C.
      - Blocks settling, function, inl, phase_margin, wake
@@ -100,14 +100,14 @@ Second review
      - Blocks noise
      - The noise bench uses kT (Cf + Cp) / Cf^2 with Cp at its 0.4 pF bound, 88 uV for one
        sample in the low range at 27 C.
-     - Row noise; still open in signoff/pending.
+     - Row noise.
    * - Asleep with the clock running, the clock buffer and synchronizers draw about 0.7 uA, and
        the sleep row counts only the analog supply.
      - Blocks sleep_current
      - The clock gate is closed by the pin itself, ahead of every synchronizer, and the RTL test
-       fails if the gated clock ticks while power_down is high. The logic's own sleep current
-       and active power need the flow's power report, which is not built.
-     - RTL tests; the logic's share of the sleep and power rows is open in signoff/pending.
+       fails if the gated clock ticks while power_down is high. The flow bench reports the
+       logic's own sleep current and active power, which two goals add to the analog supply's.
+     - RTL tests; rows flow_sleep_current and flow_active_power, and the goals on the sums.
    * - A power_down pulse between 20 and 60 ns inside a transfer is over before valid rises,
        so the pin alone does not gate valid; a rise during valid makes a second falling edge.
      - Corrupts output on an error
@@ -158,8 +158,9 @@ more reader then read the plan against the work that follows it.
      - One .noise on the sum of the sixteen branch charges; the replica, vbn and the OTA
        weighted by their sampled-data transfer at the two instants; Cp measured in the
        circuit; the pair at 5 us and at 1 ms, the larger counting; dark noise printed apart.
-     - Row noise (measure.noise; its tests include a DC vref step giving 0 and -1). Still
-       open: 292.4 uV at tt, 70 C in the low range with the core extracted, in signoff/pending.
+     - Row noise (measure.noise; its tests include a DC vref step giving 0 and -1): 292.4 uV
+       at tt, 70 C in the low range with the core extracted, 248.9 uV after the attempts in
+       the design notes.
    * - The switches' channel charge puts the reset pass 85 mV (high) and 170 mV (low) above
        vref at ff_hot, near the top of the OTA's swing, and ff at 1.62 V lowers that top.
      - May block function and inl at a crossing
@@ -186,8 +187,9 @@ more reader then read the plan against the work that follows it.
    * - The logic's power taken from the flow's slow and fast libraries would read about 0.8 uA
        asleep against a 1 uA row held at tt.
      - False fail or pass of the power rows
-     - The flow is not built yet. When it is, its power is reported with the typical library.
-     - Open: logic_power in signoff/pending.
+     - The flow bench takes the logic's power with the typical library (tt, 25 C, 1.8 V),
+       from Icarus activity of the routed netlist; the slow and fast libraries serve timing only.
+     - Rows flow_sleep_current and flow_active_power, and the goals on the sums.
    * - CI time: 77 CPU-minutes before extraction, 37 of them the gain bench's 60 runs.
      - Risks the CI limit
      - The gain bench runs two transfers a range after 0.5 us. The wake bench, which now

@@ -50,9 +50,9 @@ model/parameters_tt.txt, which ``make model-parameters`` wrote from the model be
 at tt (1.8 V, 27 C, OTA and capacitor array extracted, the other blocks from schematics). That
 file is noiseless for the bench's comparison with the transistors; the scene switches the
 model's sampled noise on (NOISE_ON = 1, seed 1), so every held value carries the noise that the
-bench's .noise runs gave (132 uV rms in the high range). The pairs also carry the model's
+bench's .noise runs gave (112 uV rms for one held value in the high range). The pairs also carry the model's
 pedestal, the branch polynomial and the lines' lag, which is why the worst pair differs from
-GAIN_HIGH times the selected swings by 1.4 mV.
+GAIN_HIGH times the selected swings by 1.3 mV.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ GAIN_HIGH times the selected swings by 1.4 mV.
    * - Figure
      - Value
    * - PSNR, peak 400 mV
-     - 29.37 dB
+     - 29.44 dB
    * - largest swing
      - 280.4 mV
    * - brightest photocurrent
@@ -68,13 +68,13 @@ GAIN_HIGH times the selected swings by 1.4 mV.
    * - pair span
      - 7750 ns
    * - worst pair against GAIN_HIGH times Phi times the swings
-     - 1.45 mV
+     - 1.32 mV
    * - run time, one core
-     - 82 s
+     - 78 s
 
 An earlier run of the same scene on the model's ideal defaults (no noise, no nonlinearity, a
 nominal 40 mV/fC) gave 29.94 dB, so nearly all of the loss is the reconstruction's own at ratio
-0.5 with three atoms, and the analog chain costs about 0.6 dB.
+0.5 with three atoms, and the analog chain costs about 0.5 dB.
 
 .. figure:: scene.png
 

@@ -122,20 +122,20 @@ def held(values, start=1.6e-6):
 
 
 def test_compare_takes_the_worst_distance_in_either_order():
-    transistors = held([1.0] * 8)
-    model_values = held([1.0, 1.0002, 0.9993, 1.0, 1.0, 1.0, 1.0, 1.0001])
+    transistors = held([1.0] * 6)
+    model_values = held([1.0, 1.0002, 0.9993, 1.0, 1.0, 1.0001])
     assert model.compare(transistors, model_values) == pytest.approx(0.7e-3)
     assert model.compare(model_values, transistors) == pytest.approx(0.7e-3)
 
 
 def test_compare_refuses_a_missing_measurement():
-    with pytest.raises(MeasureError, match="not 8"):
-        model.compare(held([1.0] * 8), held([1.0] * 7))
+    with pytest.raises(MeasureError, match="not 6"):
+        model.compare(held([1.0] * 6), held([1.0] * 5))
 
 
 def test_compare_refuses_misaligned_valid_falls():
     with pytest.raises(MeasureError, match="valid falls"):
-        model.compare(held([1.0] * 8), held([1.0] * 8, start=1.7e-6))
+        model.compare(held([1.0] * 6), held([1.0] * 6, start=1.7e-6))
 
 
 # Deck reading

@@ -177,3 +177,9 @@ C {lab_pin.sym} 2380 2700 0 0 {name=l126 lab=wake_timer}
 C {lab_pin.sym} 2420 2730 0 1 {name=l127 lab=vbn}
 C {lab_pin.sym} 2420 2700 0 1 {name=l128 lab=vdd}
 T {boost charges vbn until the timer rises} 2460 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MDECAPN L=10 W=24 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} -20 3000 0 0 {name=l130 lab=vbn}
+C {lab_pin.sym} 20 3030 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 20 3000 0 1 {name=l132 lab=vss}
+T {vbn filter, 3 x 240 um2 MOS capacitor, about 6 pF: narrows the diodes' noise that every sink shares} 60 3040 0 0 0.2 0.2 {}

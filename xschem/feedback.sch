@@ -68,7 +68,7 @@ C {lab_pin.sym} 820 260 0 1 {name=p46 lab=vref}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 260 0 0 {name=CLOAD0 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 230 0 1 {name=p47 lab=out}
 C {lab_pin.sym} 1200 290 0 1 {name=p48 lab=vss}
-T {output load, 6 x 1.03 pF: narrows the OTA noise band; the OTA is compensated for it} 1240 300 0 0 0.2 0.2 {}
+T {output load, 8 x 1.03 pF: narrows the OTA noise band; the OTA is compensated for it} 1240 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 260 0 0 {name=CLOAD1 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 230 0 1 {name=p49 lab=out}
 C {lab_pin.sym} 1600 290 0 1 {name=p50 lab=vss}
@@ -84,3 +84,9 @@ C {lab_pin.sym} 400 550 0 1 {name=p56 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 520 0 0 {name=CLOAD5 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 490 0 1 {name=p57 lab=out}
 C {lab_pin.sym} 800 550 0 1 {name=p58 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 520 0 0 {name=CLOAD6 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 490 0 1 {name=p59 lab=out}
+C {lab_pin.sym} 1200 550 0 1 {name=p60 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 520 0 0 {name=CLOAD7 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 490 0 1 {name=p61 lab=out}
+C {lab_pin.sym} 1600 550 0 1 {name=p62 lab=vss}

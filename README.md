@@ -27,11 +27,11 @@ noise and the OTA offset cancel.
 ## Results
 
 The figures below come from the sign-off run that CI makes (`signoff run
-signoff/lucentblock.toml`, run by `.ci/run` on a clean clone) at the locked corners: tt (1.8 V,
-27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). The OTA and the capacitor array are
-simulated from their extracted layouts, every other block from its schematic. None comes from
-the model, which is not built yet. All rows come from the last CI run, which took 23.4 minutes
-on 8 cores (doc/run_times.rst).
+signoff/lucentblock.toml`, run by `.ci/run` on a clean clone, commit e5ab9c7) at the locked
+corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). The OTA and the
+capacitor array are simulated from their extracted layouts, every other block from its
+schematic. The sequencer's figures come from its Icarus bench and from its routed layout
+(OpenROAD, sky130hd). The CI run took 29.8 minutes on 8 cores (doc/run_times.rst).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -47,19 +47,33 @@ on 8 cores (doc/run_times.rst).
 | active_power (analog supply) | 1.5 mW | 1.24 mW | tt |
 | sleep_current (analog supply) | 1 uA | 0.01 uA | tt |
 | sleep_current_fast, stretch | 2 uA | 1.0 uA | ff_hot |
+| model_agreement (model bench) | 1.2 mV | 0.19 mV | ff_hot (0.13 mV or more at every corner) |
+| logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | |
+| flow_setup_slack, flow_hold_slack (routed, slow and fast, 5% derate) | 0 ns | 34.3 ns, 0.23 ns | |
+| flow_violations (routing and antenna) | 0 | 0 | |
+| flow_active_power, flow_sleep_current, own rows (routed sequencer, typical library) | 0.1 mW, 0.3 uA | 0.060 mW, 0.19 uA | |
+| goals: analog plus logic, active and asleep | 1.5 mW, 1 uA | 1.30 mW, 0.20 uA | tt |
 | switch on-resistance, own rows | 10, 10, 5 kOhm | 5.5, 5.5, 2.5 kOhm | ss_cold, 0 C |
 
 The drawn blocks alone, in their own configurations in the same run, end in SIGNOFF PASS with
 DRC, LVS and extraction clean: the extracted capacitor array's (Cf_a + Cf_b) / Cf_a is 2.0021
 to 2.0033 over 20 mismatch samples (limit 1.98 to 2.02), and the extracted OTA's phase margin
 is at least 65.3 deg (ff_hot, low range, reset loop). The planted layout fault is caught by LVS
-and by the ratio.
+and by the ratio. The readout's three planted faults are caught in the same run: a bottom-plate
+switch ten times too long (switch_bottom_vg), the reference's sinks at a quarter of their width
+(settling_slow_hot) and valid ending on the edge that opens phi2 (logic_bench).
 
-The rows still unmet, and the parts not built yet, are listed in signoff/pending, which CI
-prints. doc/design_review.rst keeps the review of the plan and what covers each finding,
-doc/design_notes.rst the failures met on the way, doc/recorded_runs.rst the runs outside CI
-(crossed corners, mismatch) and doc/run_times.rst what each bench costs. doc/scene.rst records
-the reconstruction PSNR of a 32x32 scene run through the real-number model (`make scene`).
+The real-number model (model/lucentblock_model.sv) takes its parameters at each corner from
+short block runs of the model bench, which then runs the first six measurements of a reset
+pass on the transistors and on the model with the sequencer's RTL driving both.
+`make model-parameters` keeps the tt parameters in model/parameters_tt.txt, and `make scene`
+runs a 32x32 scene through the model at compression ratio 0.5 and rebuilds it by orthogonal
+matching pursuit: 29.4 dB PSNR (doc/scene.rst).
+
+The rows still unmet are listed in signoff/pending, which CI prints. doc/design_review.rst
+keeps the review of the plan and what covers each finding, doc/design_notes.rst the failures
+met on the way, doc/recorded_runs.rst the runs outside CI (crossed corners, mismatch) and
+doc/run_times.rst what each bench costs.
 
 The datasheet, doc/datasheet.rst, gives the pins, timing, operating conditions and these
 results, with curves at tt that `make datasheet-plots` draws into doc/.
@@ -70,14 +84,17 @@ On a fresh machine with the SKY130 kit, ngspice, xschem, Icarus Verilog, Magic, 
 `signoff`, two commands do everything:
 
     make frame     # builds netlists and logic, runs the whole circuit for two frames at tt
-    make check     # the tests, then signoff run on signoff/lucentblock.toml, caparray.toml and ota.toml
+    make check     # the tests beside signoff run on signoff/lucentblock.toml, caparray.toml and ota.toml
 
 `make frame` prints the sixteen correlated pairs, each with its expected value (from the line
 swings and the seed's patterns) and its error. `make` alone builds the xschem netlists into
 build/xschem, the co-simulated sequencer into build/logic and the drawn cells into
-build/layout. Two more targets make runs that are recorded in doc/ and not part of CI:
-`make crossed` (the crossed corners) and `make frame-mismatch` (the frame bench over ten
-mismatch samples at tt).
+build/layout. More targets make runs that are recorded in doc/ and not part of CI:
+`make crossed` (the crossed corners), `make frame-mismatch` (the frame bench over ten mismatch
+samples at tt), `make model-parameters` (the model's tt parameters), `make scene` (the 32x32
+scene through the model) and `make datasheet-plots` (the datasheet's curves). `make flow` runs
+the sequencer through the stock OpenROAD flow into build/flow, and `make logic-bench` runs its
+Icarus bench, as sign-off does.
 
 ## Sign-off
 
@@ -113,9 +130,11 @@ to the Cf_a buses). `make layout-png` draws doc/ota.png and doc/caparray.png fro
 | layout/ | Magic Tcl of the drawn cells, and the script that renders a built cell to PNG |
 | spice/ | levels above the leaves: pixel_array, integrator, lucentblock, and the d_cosim wrapper of the logic |
 | rtl/ | sequencer, lfsr16 and their small cells, SystemVerilog |
-| benches/ | ngspice decks, one per bench, and their shared fixtures |
-| measure/ | Python post scripts: frame pairs, best-line INL, settling, wake time and the noise of the pair |
+| model/ | real-number model of the readout, its harnesses for the model bench and the scene, and the tt parameters (generated by `make model-parameters`) |
+| flow/ | the sequencer's design folder for the stock OpenROAD flow, its run script and the timing, antenna and power scripts |
+| benches/ | ngspice decks, one per bench, the model bench's block decks (benches/model/), the logic bench and their shared fixtures |
+| measure/ | Python post scripts: frame pairs, best-line INL, settling, wake time, the noise of the pair, the model bench, the flow's reports and the scene |
 | tests/ | pytest tests of the scripts and of the RTL, planted faults |
 | signoff/ | configuration, locked limits and the pending list |
 | crossed/ | configuration that adds the crossed corners, for `make crossed` |
-| doc/ | design review, design notes, crossed corners, run times and the layout pictures |
+| doc/ | datasheet and its plots (doc/plots/ holds their script), design review, design notes, recorded runs, run times, the scene and the layout pictures |
