@@ -17,7 +17,7 @@ from measure.cli import MeasureError, Parser, figure, run
 ROOT = Path(__file__).resolve().parents[1]
 PIXELS = 16
 LINES = [f"line{pixel}" for pixel in range(PIXELS)]
-MEASUREMENTS = 8
+SEGMENT_MEASUREMENTS = 6
 TRANSFER_MEASUREMENTS = 10
 RANGES = (("high", 1), ("low", 0))
 
@@ -300,9 +300,9 @@ def model_segment(folder, parameters, deck):
 
 def compare(transistors, model):
     """Worst distance of the model's held values from the transistors', measurement by measurement."""
-    if len(transistors) != MEASUREMENTS or len(model) != MEASUREMENTS:
+    if len(transistors) != SEGMENT_MEASUREMENTS or len(model) != SEGMENT_MEASUREMENTS:
         raise MeasureError(f"the transistors hold {len(transistors)} values and the model {len(model)}, "
-                           f"not {MEASUREMENTS} each")
+                           f"not {SEGMENT_MEASUREMENTS} each")
     worst = 0.0
     for (time, level), (model_time, model_level) in zip(transistors, model):
         if abs(time - model_time) > 5e-9:

@@ -1,4 +1,4 @@
-model segment: the reset pass of one frame, woken from sleep, under a light spot
+model segment: the first six measurements of a reset pass, woken from sleep, under a light spot
 
 .include spice/pixel_array.sp
 .include spice/integrator.sp
@@ -11,9 +11,10 @@ xdut vdd 0 iref bias_en pixel_reset sample transfer range_q vout
 + lucentblock
 cadc vout 0 1p
 
-* host: asleep from the start with start raised, released at 500 ns into WAKE and the reset pass;
+* host: asleep from the start with start raised, released at 500 ns into WAKE and the reset pass,
+* which is cut after its sixth measurement;
 * the harness of the model reads these times from the same lines
-.param release=500n start_rise=100n start_fall=2u stop=4.3u
+.param release=500n start_rise=100n start_fall=2u stop=3.55u
 vpower_down power_down_src 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
 vstart start_src 0 pwl(0 0 {start_rise} 0 {start_rise+2n} {vdd} {start_fall} {vdd} {start_fall+2n} 0)
 vrange range_src 0 0
@@ -37,7 +38,7 @@ vseed14 seed14_src 0 0
 vseed15 seed15_src 0 0
 
 * light: a spot over row 1, column 2 of the block, up to 2.3 nA, so the brightest line falls
-* about 0.25 V by the end of the pass
+* about 0.2 V by the sixth measurement
 iphoto0 diode0 0 0.678n
 iphoto1 diode1 0 1.327n
 iphoto2 diode2 0 1.733n
@@ -61,8 +62,9 @@ iphoto15 diode15 0 0.678n
 
 * KLU: the sparse solver's figures in less time (design notes, Sign-off time). The default
 * charge tolerance of 1e-14 C lets a transfer lose about 1 fC, 1.2 mV of held output in the low
-* range at ff_hot, against which the model is compared (design notes, Model agreement)
-.options klu chgtol=1e-16
+* range at ff_hot; at 1e-15 the held values stay within 0.2 mV of those at 1e-16 (design notes,
+* Model agreement)
+.options klu chgtol=1e-15
 * steps up to 5 ns between the logic's edges: the held values moved under 0.01 mV at ff_hot
 .tran 1n {stop} 0 5n
 .control

@@ -76,8 +76,9 @@ iphoto15 diode15 0 {photo}
 
 * KLU: the sparse solver's figures in less time (design notes, Sign-off time). The default
 * charge tolerance of 1e-14 C lets a transfer lose about 1 fC, 1.2 mV of held output in the low
-* range at ff_hot, against which the model is compared (design notes, Model agreement)
-.options klu chgtol=1e-16
+* range at ff_hot; at 1e-15 the held values stay within 0.2 mV of those at 1e-16 (design notes,
+* Model agreement)
+.options klu chgtol=1e-15
 .tran 1n {start+count*slot}
 .control
 run
