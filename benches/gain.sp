@@ -2,8 +2,8 @@ gain: low-range over high-range gain, DC lines through a source resistance
 
 .include benches/integrator_fixture.sp
 
-* timing: one slot of 375 ns is sample, transfer and hold, after 0.5 us from the operating point
-.param period=125n edge=0.3n start=0.5u slot={3*period}
+* timing: one slot of 375 ns is sample, transfer and hold, after 0.25 us from the operating point
+.param period=125n edge=0.3n start=0.25u slot={3*period}
 .param level_a={vdd-0.8} level_b={vdd-1.0}
 
 * slots 0 and 1 high range, the range changes inside the sample of slot 2, slots 2 and 3 low range

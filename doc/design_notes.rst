@@ -582,8 +582,8 @@ other steps than the PWL one. With chgtol=1e-16 the held output of the transfer 
 1.0 mV and the remaining difference fell to 0.2 to 0.3 mV, and the bench at ff_hot gave
 0.20 mV. That run took 9 minutes alone, and the CI run with it took 29.8 minutes. The decks
 now set chgtol=1e-15, whose held values in the transfer run stay within 0.2 mV of those at
-1e-16, the segment stops after the pass's sixth measurement, and the runs go two at a time.
-The bench at ff_hot then gives 0.25 mV in about 5 CPU-minutes. The other benches keep the
+1e-16, and the segment stops after the pass's sixth measurement. The bench at ff_hot then
+gives 0.25 mV in about 5 CPU-minutes. The other benches keep the
 default tolerance and were not run again with a tighter one, so their figures may carry an
 error of up to about 1 mV.
 
