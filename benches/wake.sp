@@ -94,7 +94,9 @@ iphoto_reference15 rdiode15 0 0.2n
 
 * KLU: the sparse solver's figures in less time (design notes, Sign-off time); .noise needs the sparse solver
 .options klu
-.tran 1n 11.4u
+* steps up to 5 ns between the logic's edges: the wake figure was the same as at 1 ns (787.66 ns
+* at tt) in about three quarters of the time
+.tran 1n 11.4u 0 5n
 .control
 run
 let vout = v(vout)
