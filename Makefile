@@ -112,14 +112,14 @@ scene: deps
 	cp build/scene/scene.png doc/scene.png
 
 # Datasheet plots from runs at tt, two cores at most. The settle bench runs at 27 C only. The
-# noise row is unmet (signoff/pending), so signoff sim ends non-zero on that bench, and the plot
-# script then needs every figure of all four runs.
+# noise row is met by little, and signoff sim ends non-zero on a bench whose row is missed, so
+# the noise curves are still drawn then; the plot script needs every figure of all four runs.
 DATASHEET := build/datasheet
 
 datasheet-plots: all
 	signoff sim $(CONFIG) inl --corner tt --samples 0 -j 2 --out $(DATASHEET)/inl
 	signoff sim $(CONFIG) settle --corner tt --samples 0 --at temp=27 -j 2 --out $(DATASHEET)/settle
 	signoff sim $(CONFIG) noise --corner tt --samples 0 -j 2 --out $(DATASHEET)/noise \
-		|| echo "signoff sim ended non-zero on the noise bench, whose row is pending"
+		|| echo "signoff sim ended non-zero on the noise bench: its row is missed"
 	signoff sim $(CONFIG) wake --corner tt --samples 0 -j 1 --out $(DATASHEET)/wake
 	$(PYTHON) doc/plots/plots.py $(DATASHEET) doc

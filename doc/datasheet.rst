@@ -184,12 +184,13 @@ Results
 -------
 
 The figures are those of the README (section Results) and come from the last CI run, a
-clean-clone run of ``.ci/run`` at commit 68b367f, which runs ``signoff run`` on the readout's
-configuration and on the drawn cells' own. In every
-transistor bench the OTA and the capacitor array are simulated from their extracted layouts
-(capacitance only) and every other block from its schematic, which the table calls "core
-extracted". The frame, wake and power benches also run the sequencer's RTL in Icarus through
-ngspice's d_cosim (marked RTL). The worst figure over the corners and ranges is given.
+clean-clone run of ``.ci/run`` at commit 9db1224, which runs ``signoff run`` on the readout's
+configuration and on the drawn cells' own; the readout's configuration ended in SIGNOFF PASS.
+In every transistor bench the OTA and the capacitor array are simulated from their extracted
+layouts (capacitance only) and every other block from its schematic, which the table calls
+"core extracted". The frame, wake, power and model benches also run the sequencer's RTL in
+Icarus through ngspice's d_cosim (marked RTL). The worst figure over the corners and ranges is
+given.
 
 .. list-table::
    :header-rows: 1
@@ -206,156 +207,161 @@ ngspice's d_cosim (marked RTL). The worst figure over the corners and ranges is 
      - 0.57 mV
      - tt
      - core extracted, RTL
-     - CI, 68b367f
+     - CI, 9db1224
    * - Correlated-pair error of the whole circuit (function)
      - 4 mV
-     - 0.65 mV
+     - 0.64 mV
      - ff_hot
      - core extracted, RTL
-     - CI, 68b367f
+     - CI, 9db1224
    * - INL after a best-line fit
      - 2 mV
-     - 0.68 mV
+     - 0.66 mV
      - ff_hot, low range
      - core extracted
-     - CI, 68b367f
+     - CI, 9db1224
    * - Low-range over high-range gain, 20 mismatch samples a corner
      - 1.98 to 2.02
-     - 1.9975 to 2.0007
+     - 1.9988 to 2.0015
      - every corner
      - core extracted
-     - CI, 68b367f
+     - CI, 9db1224
    * - Settling error at the end of transfer
      - 0.5 mV
-     - 0.029 mV
-     - tt, low range
+     - 0.17 mV
+     - ff_hot, high range
      - core extracted
-     - CI, 68b367f
+     - CI, 9db1224
    * - Settling error at ss, 1.62 V, 70 C
      - 0.5 mV
-     - 0.028 mV
-     - low range
+     - 0.34 mV
+     - high range
      - core extracted
-     - CI, 68b367f
+     - CI, 9db1224
    * - Output noise of the pair, all pixels selected
      - 250 uV
-     - **unmet**, 292 uV
+     - 248.9 uV
      - tt, 70 C, low range
      - core extracted, estimate from .noise plus sampled kT/C
-     - CI, 68b367f
+     - CI, 9db1224
    * - Wake from power-down to the first settled transfer
      - 1000 ns
      - 788 ns
      - every corner
      - core extracted, RTL
-     - CI, 68b367f
+     - CI, 9db1224
    * - OTA phase margin
      - 60 deg
-     - 64.7 deg
-     - ff_hot, low range, reset loop
+     - 68.3 deg
+     - ss_cold, low range, reset loop
      - core extracted
-     - CI, 68b367f
+     - CI, 9db1224
    * - Active power, analog supply
      - 1.5 mW
-     - 1.24 mW
+     - 1.33 mW
      - tt
      - core extracted, RTL
-     - CI, 68b367f
+     - CI, 9db1224
    * - Powered-down current, analog supply
      - 1 uA
      - 0.01 uA
      - tt
      - core extracted, RTL
-     - CI, 68b367f
+     - CI, 9db1224
    * - Powered-down current, analog supply (stretch row)
      - 2 uA
      - 1.0 uA
      - ff_hot
      - core extracted, RTL
-     - CI, 68b367f
+     - CI, 9db1224
+   * - Model against the transistors on the held output (model_agreement)
+     - 1.2 mV
+     - 0.52 mV
+     - ss_cold
+     - model against core extracted, RTL
+     - CI, 9db1224
+   * - Failed checks of the sequencer's bench around the model (logic_bench)
+     - 0
+     - 0
+     - 
+     - model, RTL
+     - CI, 9db1224
+   * - Outputs unknown after reset in Icarus (logic_reset)
+     - 0
+     - 0
+     - 
+     - RTL
+     - CI, 9db1224
+   * - Worst setup slack of the routed sequencer, 5% derate (flow_setup_slack)
+     - 0 ns at least
+     - 34.3 ns
+     - slow and fast corners
+     - routed sequencer
+     - CI, 9db1224
+   * - Worst hold slack of the routed sequencer, 5% derate (flow_hold_slack)
+     - 0 ns at least
+     - 0.23 ns
+     - slow and fast corners
+     - routed sequencer
+     - CI, 9db1224
+   * - Routing and antenna violations (flow_violations)
+     - 0
+     - 0
+     - 
+     - routed sequencer
+     - CI, 9db1224
+   * - Logic power at 8 MHz over a frame (own row)
+     - 0.1 mW
+     - 0.060 mW
+     - typical library
+     - routed sequencer
+     - CI, 9db1224
+   * - Logic current asleep, clock running into the gate (own row)
+     - 0.3 uA
+     - 0.19 uA
+     - typical library
+     - routed sequencer
+     - CI, 9db1224
+   * - Active power, analog plus logic (goal)
+     - 1.5 mW
+     - 1.39 mW
+     - tt
+     - core extracted, routed sequencer
+     - CI, 9db1224
+   * - Powered-down current, analog plus logic (goal)
+     - 1 uA
+     - 0.20 uA
+     - tt
+     - core extracted, routed sequencer
+     - CI, 9db1224
    * - Switch on-resistance, bottom plate to vref, bottom plate to vg, Cf reset
      - 10, 10, 5 kOhm
      - 5.5, 5.5, 2.5 kOhm
      - ss_cold, 0 C
      - schematic
-     - CI, 68b367f
+     - CI, 9db1224
    * - (Cf_a + Cf_b) / Cf_a of the drawn capacitor array alone
      - 1.98 to 2.02
      - 2.0021 to 2.0033
      - 20 mismatch samples
      - extracted layout
-     - CI, 68b367f
+     - CI, 9db1224
    * - Phase margin of the drawn OTA alone
      - 60 deg
      - 65.3 deg
      - ff_hot, low range, reset loop
      - extracted layout
-     - CI, 68b367f
-   * - Model against the transistors on the held output (model_agreement)
-     - 1.2 mV
-     - figure from the next CI run
-     -
-     - model and core extracted
-     - next CI run
-   * - Failed checks of the sequencer's bench around the model (logic_bench)
-     - 0
-     - figure from the next CI run
-     -
-     - model, RTL
-     - next CI run
-   * - Outputs unknown after reset in Icarus (logic_reset)
-     - 0
-     - figure from the next CI run
-     -
-     - RTL
-     - next CI run
-   * - Worst setup slack of the routed sequencer, 5% derate (flow_setup_slack)
-     - 0 ns at least
-     - figure from the next CI run
-     - slow and fast corners
-     - routed sequencer
-     - next CI run
-   * - Worst hold slack of the routed sequencer, 5% derate (flow_hold_slack)
-     - 0 ns at least
-     - figure from the next CI run
-     - slow and fast corners
-     - routed sequencer
-     - next CI run
-   * - Routing and antenna violations (flow_violations)
-     - 0
-     - figure from the next CI run
-     -
-     - routed sequencer
-     - next CI run
-   * - Logic power, active and powered down, from the flow's power report
-     - none of its own
-     - figure from the next CI run
-     - tt
-     - routed sequencer
-     - next CI run
-   * - Active power, analog plus logic
-     - 1.5 mW
-     - figure from the next CI run
-     - tt
-     - core extracted, routed sequencer
-     - next CI run
-   * - Powered-down current, analog plus logic
-     - 1 uA
-     - figure from the next CI run
-     - tt
-     - core extracted, routed sequencer
-     - next CI run
+     - CI, 9db1224
 
-The noise row is not met. Its best figure is 292.4 uV rms for the pair in the low range at tt,
-70 C (270.3 uV at 27 C), against the specification's 250 uV. The high range gives 201.0 uV. The
-three attempts to close it and the terms that are left are recorded in the design notes
-(section Noise of the pair), and the row stays open in the sign-off's pending list. The noise
-figure is an estimate from ``.noise`` in the sample and transfer states plus the sampled kT/C,
-because ngspice has no periodic noise analysis.
+The noise row is met with little margin. The figure is an estimate from ``.noise`` in the
+sample and transfer states plus the sampled kT/C, because ngspice has no periodic noise
+analysis, and the high range gives 170 uV. The attempts that brought it from 292 uV to 248.9 uV
+are recorded in the design notes (section Noise of the pair).
 
-The co-simulated logic draws no current in ngspice, so the power and powered-down rows above
-count the analog supply alone. The logic's own figures, and with them the totals, will come
-from the power report of the routed sequencer in the kit's stock OpenROAD flow.
+The co-simulated logic draws no current in ngspice, so the analog power and powered-down rows
+count the analog supply alone. The logic's own figures come from the power report of the
+routed sequencer in the kit's stock OpenROAD flow, taken with the typical library from Icarus
+activity of the routed netlist, and the two goals add them to the analog figures.
 
 Curves
 ------
@@ -374,14 +380,14 @@ every other block is schematic. Each picture names its run in its bottom line.
 
 .. figure:: inl.png
 
-   Residual of the held output from its best line, both ranges: 0.32 mV (low range) and
-   0.26 mV (high range) at worst. inl bench at tt (1.8 V, 27 C), core extracted.
+   Residual of the held output from its best line, both ranges: 0.31 mV (low range) and
+   0.28 mV (high range) at worst. inl bench at tt (1.8 V, 27 C), core extracted.
 
 .. figure:: settle.png
 
    vout through a full-scale transfer, all pixels selected, with phi2 held to show the final
    value. The lower plot is the distance from that value, and the grey band is the 0.5 mV of
-   the settling row. The error at the end of transfer is 0.029 mV (low range) and 0.005 mV
+   the settling row. The error at the end of transfer is 0.12 mV (low range) and 0.15 mV
    (high range), and valid falls 62.5 ns later. settle bench at tt (1.8 V, 27 C), core
    extracted.
 
@@ -441,7 +447,7 @@ from a row that selects nine pixels means that those nine pixels swung by 0.9 V 
 0.1 V each if they are equally lit.
 
 The low range doubles the gain, so a dim scene fills more of the ADC's range. Its noise at the
-output is higher (292 against 201 uV at tt, 70 C, in the noise row of the CI run), but referred
+output is higher (249 against 170 uV at tt, 70 C, in the noise row of the CI run), but referred
 to the summed swing it is lower. A scene whose pixels swing by more than 0.2 V needs the high
 range, because the low range saturates at 0.2 V per pixel with all sixteen selected.
 

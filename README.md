@@ -27,32 +27,33 @@ noise and the OTA offset cancel.
 ## Results
 
 The figures below come from the sign-off run that CI makes (`signoff run
-signoff/lucentblock.toml`, run by `.ci/run` on a clean clone, commit e5ab9c7) at the locked
+signoff/lucentblock.toml`, run by `.ci/run` on a clean clone, commit 9db1224) at the locked
 corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). The OTA and the
 capacitor array are simulated from their extracted layouts, every other block from its
 schematic. The sequencer's figures come from its Icarus bench and from its routed layout
-(OpenROAD, sky130hd). The CI run took 29.8 minutes on 8 cores (doc/run_times.rst).
+(OpenROAD, sky130hd). The readout's configuration ends in SIGNOFF PASS, and the CI run took
+30.4 minutes on 8 cores, 26 s over the 30 minutes that CI aims at (doc/run_times.rst).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | function_typical (frame bench) | 4 mV | 0.57 mV | tt |
-| function (frame bench) | 4 mV | 0.65 mV | ff_hot |
-| inl | 2 mV | 0.68 mV | ff_hot, low range |
-| gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9975 to 2.0007 | every corner |
-| settling | 0.5 mV | 0.029 mV | tt, low range |
-| settling_slow_hot (ss, 1.62 V, 70 C) | 0.5 mV | 0.028 mV | low range |
-| noise (estimate from .noise plus sampled kT/C) | 250 uV | 292 uV, unmet | tt, 70 C, low range |
+| function (frame bench) | 4 mV | 0.64 mV | ff_hot |
+| inl | 2 mV | 0.66 mV | ff_hot, low range |
+| gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9988 to 2.0015 | every corner |
+| settling | 0.5 mV | 0.17 mV | ff_hot, high range |
+| settling_slow_hot (ss, 1.62 V, 70 C) | 0.5 mV | 0.34 mV | high range |
+| noise (estimate from .noise plus sampled kT/C) | 250 uV | 248.9 uV | tt, 70 C, low range |
 | wake | 1000 ns | 788 ns | every corner |
-| phase_margin | 60 deg | 64.7 deg | ff_hot, low range, reset loop |
-| active_power (analog supply) | 1.5 mW | 1.24 mW | tt |
+| phase_margin | 60 deg | 68.3 deg | ss_cold, low range, reset loop |
+| active_power (analog supply) | 1.5 mW | 1.33 mW | tt |
 | sleep_current (analog supply) | 1 uA | 0.01 uA | tt |
 | sleep_current_fast, stretch | 2 uA | 1.0 uA | ff_hot |
-| model_agreement (model bench) | 1.2 mV | 0.19 mV | ff_hot (0.13 mV or more at every corner) |
+| model_agreement (model bench) | 1.2 mV | 0.52 mV | ss_cold (0.33 mV at the best corner) |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | |
 | flow_setup_slack, flow_hold_slack (routed, slow and fast, 5% derate) | 0 ns | 34.3 ns, 0.23 ns | |
 | flow_violations (routing and antenna) | 0 | 0 | |
 | flow_active_power, flow_sleep_current, own rows (routed sequencer, typical library) | 0.1 mW, 0.3 uA | 0.060 mW, 0.19 uA | |
-| goals: analog plus logic, active and asleep | 1.5 mW, 1 uA | 1.30 mW, 0.20 uA | tt |
+| goals: analog plus logic, active and asleep | 1.5 mW, 1 uA | 1.39 mW, 0.20 uA | tt |
 | switch on-resistance, own rows | 10, 10, 5 kOhm | 5.5, 5.5, 2.5 kOhm | ss_cold, 0 C |
 
 The drawn blocks alone, in their own configurations in the same run, end in SIGNOFF PASS with
@@ -70,7 +71,9 @@ pass on the transistors and on the model with the sequencer's RTL driving both.
 runs a 32x32 scene through the model at compression ratio 0.5 and rebuilds it by orthogonal
 matching pursuit: 29.4 dB PSNR (doc/scene.rst).
 
-The rows still unmet are listed in signoff/pending, which CI prints. doc/design_review.rst
+signoff/pending, which CI prints, holds the rows still unmet, and none is left. The noise row
+was met last, with little margin, after the attempts in doc/design_notes.rst (Noise of the
+pair). doc/design_review.rst
 keeps the review of the plan and what covers each finding, doc/design_notes.rst the failures
 met on the way, doc/recorded_runs.rst the runs outside CI (crossed corners, mismatch) and
 doc/run_times.rst what each bench costs.
