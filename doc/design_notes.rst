@@ -230,9 +230,11 @@ extracted):
        1.33 mW at tt; the planted reference fault still gives 5.2 to 7.3 mV
 
 The kept design meets the row by 1.1 uV, which is thin. Its larger vref capacitor wakes more
-slowly: the model bench's wake run now puts vref within 0.5 mV 604 ns after the release at tt
+slowly: the model bench's wake run now puts vref within 0.5 mV 655 ns after the release at tt
 (139 ns before), which is still before the first sample ends, and the first measurement of the
-model's segment is the one furthest from the transistors (0.41 mV at tt). What is left is mostly fixed: the Cf
+model's segment is the one furthest from the transistors (0.39 mV at tt). The wake run carries
+the whole analog top with its phases idle, so that vref has the integrator's own load; a
+1.6 pF capacitor stood in for it at first and gave 604 ns. What is left is mostly fixed: the Cf
 reset (122 uV) and the switches' kT/C (about 104 uV of the sampled term) follow from Cs and
 Cf, and the OTA's share of the held term falls only with more load, which the OTA's slew and
 the settling row do not allow without more OTA current.

@@ -60,7 +60,7 @@ GAIN_HIGH times the selected swings by 1.3 mV.
    * - Figure
      - Value
    * - PSNR, peak 400 mV
-     - 29.44 dB
+     - 29.45 dB
    * - largest swing
      - 280.4 mV
    * - brightest photocurrent
@@ -70,7 +70,7 @@ GAIN_HIGH times the selected swings by 1.3 mV.
    * - worst pair against GAIN_HIGH times Phi times the swings
      - 1.32 mV
    * - run time, one core
-     - 78 s
+     - 89 s
 
 An earlier run of the same scene on the model's ideal defaults (no noise, no nonlinearity, a
 nominal 40 mV/fC) gave 29.94 dB, so nearly all of the loss is the reconstruction's own at ratio

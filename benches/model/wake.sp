@@ -1,18 +1,38 @@
-model wake: the bias block and the pixel array released from sleep, pixels held in reset
+model wake: the analog top released from sleep, pixels held in reset
 
 .include spice/pixel_array.sp
+.include spice/integrator.sp
+.include spice/lucentblock.sp
 
 vsupply vdd 0 {vdd}
 vrail iref_rail 0 {vdd}
 iref iref_rail iref 10u
-xbias vdd 0 iref bias_en vbn vbn_cas vbp vbp_cas bias
-xpixels vdd 0 vbn bias_en pixel_reset vref
-+ diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15
-+ line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14 line15
-+ pixel_array
 
-* the branches' top plates and wires on vref, as in the integrator
-cload_vref vref 0 1.6p
+* the whole analog top, so that vref carries the integrator's own load; phases idle, nothing selected
+xdut vdd 0 iref bias_en pixel_reset sample transfer range_q vout
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15
++ lucentblock
+cadc vout 0 1p
+rsample sample 0 500
+rtransfer transfer 0 500
+rrange range_q 0 500
+rselect0 sel0 0 500
+rselect1 sel1 0 500
+rselect2 sel2 0 500
+rselect3 sel3 0 500
+rselect4 sel4 0 500
+rselect5 sel5 0 500
+rselect6 sel6 0 500
+rselect7 sel7 0 500
+rselect8 sel8 0 500
+rselect9 sel9 0 500
+rselect10 sel10 0 500
+rselect11 sel11 0 500
+rselect12 sel12 0 500
+rselect13 sel13 0 500
+rselect14 sel14 0 500
+rselect15 sel15 0 500
 
 * asleep from the operating point, released at 100 ns
 .param release=100n edge=0.3n
@@ -42,7 +62,7 @@ iphoto15 diode15 0 1n
 .tran 1n 1.2u
 .control
 run
-let vref = v(vref)
+let vref = v(xdut.vref)
 let bias_en = v(bias_en)
 write wake.raw vref bias_en
 .endc
