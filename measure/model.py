@@ -321,7 +321,7 @@ def parser():
     result.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="cells ($SIGNOFF_NETLIST)")
     result.add_argument("--no-noise", action="store_true", help="leave the .noise runs out (while working)")
     result.add_argument("--jobs", type=int, default=1,
-                        help="ngspice runs at once, one thread each; sign-off's own runs fill the cores, so 1 there")
+                        help="ngspice runs at once, one thread each")
     return result
 
 
@@ -337,8 +337,8 @@ def measure(args):
             raise MeasureError(f"no file at {path}")
     lines = []
 
-    # Block runs and the transistors' segment: they share nothing until the fits, so they can run
-    # side by side (--jobs) outside sign-off
+    # Block runs and the transistors' segment: they share nothing until the fits, so they run
+    # side by side (--jobs)
     transfer_deck = "benches/model/transfer.sp"
     segment_deck = "benches/model/segment.sp"
     runs = {f"transfer_{name}": (transfer_deck, [("range_high", high)]) for name, high in RANGES}
