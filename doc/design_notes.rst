@@ -550,6 +550,23 @@ The next CI run on a clean clone took 23.4 minutes (about 148 CPU-minutes) and p
 same figures as the two before it; the wake bench's runs started about 14 minutes in and
 took about 8 minutes.
 
+Four later CI runs took 29.8 to 30.9 minutes. Eight ngspice runs on this machine's eight cores
+each take about 1.5 times their CPU time alone (eight copies of a short gain deck: 11 to 14 s
+each against 7.9 s alone), so a CPU-minute measured alone costs more inside sign-off. We
+timed the largest benches alone at tt, each deck as sign-off writes it and run by ngspice in a
+copy of its run folder. The gain bench, whose 60 runs were the largest share, took 20.9 s a
+run. With steps of at most 2 ns it took 12.7 s and gave a ratio of 1.99998 against 1.99985,
+and a run with chgtol=1e-15 and 1 ns steps, the tightest we tried, gave 1.99952, so the step
+moves the ratio by far less than the 1% of its row. The deck now steps up to 2 ns. The same
+change does not suit the INL bench: with chgtol=1e-15 and 5 ns steps the low range read
+0.425 mV against 0.314 mV today and 0.327 mV with chgtol=1e-15 and 1 ns steps, so its steps
+stay at 1 ns. The frame bench with 5 ns steps and chgtol=1e-15 read 0.571 mV against
+0.568 mV and was only 7% faster, because the logic's edges set its steps, and it was left as
+it was. The model bench's six decks (about 270 s in all at tt) start among the last runs of a
+sign-off, when cores come free, so they now run three at a time. ``.ci/run`` samples the CPU
+time of every process from /proc while ``make check`` runs (measure.cputime) and prints each
+bench's CPU time, the longest run and the 2-core estimate after it.
+
 Model agreement
 ---------------
 
