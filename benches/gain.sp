@@ -26,8 +26,8 @@ vvalid valid 0 pulse(0 {vdd} {start+2*period} {edge} {edge} {period/2-edge} {slo
 * KLU: the sparse solver's figures in less time (design notes, Sign-off time); .noise needs the sparse solver
 .options klu
 
-* steps up to 2 ns: the ratio moves by 0.0001 against 1 ns in two thirds of the time (design notes, Sign-off time)
-.tran 1n {start+4*slot} 0 2n
+* steps stay at 1 ns: at 2 ns the ratio moved by up to 0.7% at ff_hot (design notes, Sign-off time)
+.tran 1n {start+4*slot}
 .control
 run
 meas tran high_a find v(vout) when v(valid)=0.9 fall=1

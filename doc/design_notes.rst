@@ -556,9 +556,13 @@ each against 7.9 s alone), so a CPU-minute measured alone costs more inside sign
 timed the largest benches alone at tt, each deck as sign-off writes it and run by ngspice in a
 copy of its run folder. The gain bench, whose 60 runs were the largest share, took 20.9 s a
 run. With steps of at most 2 ns it took 12.7 s and gave a ratio of 1.99998 against 1.99985,
-and a run with chgtol=1e-15 and 1 ns steps, the tightest we tried, gave 1.99952, so the step
-moves the ratio by far less than the 1% of its row. The deck now steps up to 2 ns. The same
-change does not suit the INL bench: with chgtol=1e-15 and 5 ns steps the low range read
+and a run with chgtol=1e-15 and 1 ns steps, the tightest we tried, gave 1.99952. That was
+checked at tt alone, and it did not hold at ff_hot. The next clean-clone CI run (commit
+1a1ab49) read ratios up to 2.0140 there (samples 2, 4 and 20 above 2.009), against 1.9988 to
+2.0015 at 1 ns before. The same deck of sample 20 with 1 ns steps gave 1.99933, and 2.00028
+with chgtol=1e-15 as well, so the larger step had moved the ratio by 0.7%. The held values
+after the lines' step (high_b, low_b) had moved by about 1 mV while the others stayed within
+0.06 mV. The gain deck is back at 1 ns. The same change does not suit the INL bench either: with chgtol=1e-15 and 5 ns steps the low range read
 0.425 mV against 0.314 mV today and 0.327 mV with chgtol=1e-15 and 1 ns steps, so its steps
 stay at 1 ns. The frame bench with 5 ns steps and chgtol=1e-15 read 0.571 mV against
 0.568 mV and was only 7% faster, because the logic's edges set its steps, and it was left as
