@@ -2,8 +2,8 @@ gain: low-range over high-range gain, DC lines through a source resistance
 
 .include benches/integrator_fixture.sp
 
-* timing: one slot of 375 ns is sample, transfer and hold, after 0.25 us from the operating point
-.param period=125n edge=0.3n start=0.25u slot={3*period}
+* timing: one slot of 375 ns is sample, transfer and hold, after 0.1 us from the operating point
+.param period=125n edge=0.3n start=0.1u slot={3*period}
 .param level_a={vdd-0.8} level_b={vdd-1.0}
 
 * slots 0 and 1 high range, the range changes inside the sample of slot 2, slots 2 and 3 low range
@@ -26,8 +26,9 @@ vvalid valid 0 pulse(0 {vdd} {start+2*period} {edge} {edge} {period/2-edge} {slo
 * KLU: the sparse solver's figures in less time (design notes, Sign-off time); .noise needs the sparse solver
 .options klu
 
-* steps stay at 1 ns: at 2 ns the ratio moved by up to 0.7% at ff_hot (design notes, Sign-off time)
-.tran 1n {start+4*slot}
+* steps stay at 1 ns: at 2 ns the ratio moved by up to 0.7% at ff_hot (design notes, Sign-off time).
+* The run ends a quarter period after the last reading.
+.tran 1n {start+3*slot+2.75*period}
 .control
 run
 meas tran high_a find v(vout) when v(valid)=0.9 fall=1

@@ -17,8 +17,8 @@ xint vdd 0 vref vout sample transfer range_q vbn vbn_cas vbp vbp_cas
 + integrator
 cadc vout 0 1p
 
-* timing: 1.5 us to settle, a 250 ns pixel reset, then 20 measurements of 375 ns
-.param period=125n edge=0.3n reset_end=1.5u start={reset_end+period} slot={3*period} count=20
+* timing: a 250 ns pixel reset ending at 0.5 us, then 20 measurements of 375 ns
+.param period=125n edge=0.3n reset_end=0.5u start={reset_end+period} slot={3*period} count=20
 venable enable_src 0 {vdd}
 renable enable_src bias_en 500
 vreset reset_src 0 pwl(0 0 {reset_end-2*period} 0 {reset_end-2*period+edge} {vdd} {reset_end} {vdd} {reset_end+edge} 0)

@@ -3,7 +3,7 @@ settle: full-scale transfer step, all selected, phi2 held to find the final valu
 .include benches/integrator_fixture.sp
 
 * a warm-up measurement, then a full-scale one; phi2 is held for 1.2 us in both
-.param period=125n edge=0.3n start=1.5u hold=1.2u
+.param period=125n edge=0.3n start=0.5u hold=1.2u
 .param full_scale={0.2+0.2*range_high}
 .param level_a={vdd-0.8} level_full={vdd-0.8-full_scale}
 .param second={start+2*period+hold}

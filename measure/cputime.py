@@ -102,10 +102,10 @@ def summary(rows, wall, total):
         lines.append(f"{configuration}  {bench}  {count}  {seconds:.1f}  {longest:.1f}")
     longest = max((entry[2] for entry in benches.values()), default=0.0)
     lines.append(f"outside sign-off (tests, builds)  {outside:.1f} cpu seconds")
-    lines.append(f"wall_minutes = {wall / 60:.2f}")
-    lines.append(f"cpu_minutes = {total / 60:.2f}")
-    lines.append(f"longest_run_minutes = {longest / 60:.2f}")
-    lines.append(f"two_core_estimate_minutes = {(total / 2 + longest) / 60:.2f}")
+    lines.append(f"wall_minutes = {wall / 60:.3f}")
+    lines.append(f"cpu_minutes = {total / 60:.3f}")
+    lines.append(f"longest_run_minutes = {longest / 60:.3f}")
+    lines.append(f"two_core_estimate_minutes = {(total / 2 + longest) / 60:.3f}")
     return lines
 
 

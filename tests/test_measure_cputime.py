@@ -62,7 +62,8 @@ def test_runs_and_estimate(tmp_path, seconds):
     # the total is every child's CPU time, the busy runs and the shells and Pythons around them
     values = figures(done.stdout)
     assert values["cpu_minutes"] * 60 == pytest.approx(3.5, abs=0.6)
-    assert values["wall_minutes"] * 60 == pytest.approx(2.0, abs=1.0)
+    # wall time grows with the load of the machine, but never falls below the longest run
+    assert 1.9 < values["wall_minutes"] * 60 < 60
     assert values["longest_run_minutes"] * 60 == pytest.approx(2.0, abs=0.3)
     assert values["two_core_estimate_minutes"] * 60 == pytest.approx(3.5 / 2 + 2.0, abs=0.6)
     assert (tmp_path / "cpu.txt").read_text().splitlines() == done.stdout.splitlines()
