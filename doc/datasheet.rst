@@ -184,7 +184,7 @@ Results
 -------
 
 The figures are those of the README (section Results) and come from the last CI run, a
-clean-clone run of ``.ci/run`` at commit 9db1224, which runs ``signoff run`` on the readout's
+clean-clone run of ``.ci/run`` at commit 9f80b06, which runs ``signoff run`` on the readout's
 configuration and on the drawn cells' own; the readout's configuration ended in SIGNOFF PASS.
 In every transistor bench the OTA and the capacitor array are simulated from their extracted
 layouts (capacitance only) and every other block from its schematic, which the table calls
@@ -207,151 +207,151 @@ given.
      - 0.57 mV
      - tt
      - core extracted, RTL
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Correlated-pair error of the whole circuit (function)
      - 4 mV
      - 0.64 mV
      - ff_hot
      - core extracted, RTL
-     - CI, 9db1224
+     - CI, 9f80b06
    * - INL after a best-line fit
      - 2 mV
      - 0.66 mV
      - ff_hot, low range
      - core extracted
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Low-range over high-range gain, 20 mismatch samples a corner
      - 1.98 to 2.02
      - 1.9988 to 2.0015
      - every corner
      - core extracted
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Settling error at the end of transfer
      - 0.5 mV
      - 0.17 mV
      - ff_hot, high range
      - core extracted
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Settling error at ss, 1.62 V, 70 C
      - 0.5 mV
      - 0.34 mV
      - high range
      - core extracted
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Output noise of the pair, all pixels selected
      - 250 uV
      - 248.9 uV
      - tt, 70 C, low range
      - core extracted, estimate from .noise plus sampled kT/C
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Wake from power-down to the first settled transfer
      - 1000 ns
      - 788 ns
      - every corner
      - core extracted, RTL
-     - CI, 9db1224
+     - CI, 9f80b06
    * - OTA phase margin
      - 60 deg
      - 68.3 deg
      - ss_cold, low range, reset loop
      - core extracted
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Active power, analog supply
      - 1.5 mW
      - 1.33 mW
      - tt
      - core extracted, RTL
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Powered-down current, analog supply
      - 1 uA
      - 0.01 uA
      - tt
      - core extracted, RTL
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Powered-down current, analog supply (stretch row)
      - 2 uA
      - 1.0 uA
      - ff_hot
      - core extracted, RTL
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Model against the transistors on the held output (model_agreement)
      - 1.2 mV
-     - 0.52 mV
+     - 0.50 mV
      - ss_cold
      - model against core extracted, RTL
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Failed checks of the sequencer's bench around the model (logic_bench)
      - 0
      - 0
      - 
      - model, RTL
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Outputs unknown after reset in Icarus (logic_reset)
      - 0
      - 0
      - 
      - RTL
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Worst setup slack of the routed sequencer, 5% derate (flow_setup_slack)
      - 0 ns at least
      - 34.3 ns
      - slow and fast corners
      - routed sequencer
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Worst hold slack of the routed sequencer, 5% derate (flow_hold_slack)
      - 0 ns at least
      - 0.23 ns
      - slow and fast corners
      - routed sequencer
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Routing and antenna violations (flow_violations)
      - 0
      - 0
      - 
      - routed sequencer
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Logic power at 8 MHz over a frame (own row)
      - 0.1 mW
      - 0.060 mW
      - typical library
      - routed sequencer
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Logic current asleep, clock running into the gate (own row)
      - 0.3 uA
      - 0.19 uA
      - typical library
      - routed sequencer
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Active power, analog plus logic (goal)
      - 1.5 mW
      - 1.39 mW
      - tt
      - core extracted, routed sequencer
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Powered-down current, analog plus logic (goal)
      - 1 uA
      - 0.20 uA
      - tt
      - core extracted, routed sequencer
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Switch on-resistance, bottom plate to vref, bottom plate to vg, Cf reset
      - 10, 10, 5 kOhm
      - 5.5, 5.5, 2.5 kOhm
      - ss_cold, 0 C
      - schematic
-     - CI, 9db1224
+     - CI, 9f80b06
    * - (Cf_a + Cf_b) / Cf_a of the drawn capacitor array alone
      - 1.98 to 2.02
      - 2.0021 to 2.0033
      - 20 mismatch samples
      - extracted layout
-     - CI, 9db1224
+     - CI, 9f80b06
    * - Phase margin of the drawn OTA alone
      - 60 deg
-     - 65.3 deg
+     - 65.4 deg
      - ff_hot, low range, reset loop
      - extracted layout
-     - CI, 9db1224
+     - CI, 9f80b06
 
 The noise row is met with little margin. The figure is an estimate from ``.noise`` in the
 sample and transfer states plus the sampled kT/C, because ngspice has no periodic noise
@@ -369,7 +369,10 @@ Curves
 The curves are drawn by ``make datasheet-plots``, which runs each bench at tt through
 ``signoff sim signoff/lucentblock.toml`` (no mismatch) and plots its raw files. The circuits
 are those of the CI run above, and as there the OTA and the capacitor array are extracted and
-every other block is schematic. Each picture names its run in its bottom line.
+every other block is schematic. Each picture names its run in its bottom line. The INL and
+settle pictures were drawn before those decks began their measurements 1 us sooner after the
+operating point, which moved none of their figures in the digits printed (design notes,
+Sign-off time), and they were not drawn again.
 
 .. figure:: transfer.png
 

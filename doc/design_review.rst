@@ -192,9 +192,11 @@ more reader then read the plan against the work that follows it.
      - Rows flow_sleep_current and flow_active_power, and the goals on the sums.
    * - CI time: 77 CPU-minutes before extraction, 37 of them the gain bench's 60 runs.
      - Risks the CI limit
-     - The gain bench runs two transfers a range after 0.5 us. The wake bench, which now
+     - The gain bench runs two transfers a range after 0.1 us. The wake bench, which now
        carries two whole readouts, is kept to 11.4 us. The transient decks use the KLU solver
-       and the drawn cells' sign-offs run beside the readout's: about 148 CPU-minutes, and
-       the last CI run took 23.4 minutes on 8 cores.
+       and the drawn cells' sign-offs run beside the readout's. The model bench runs its
+       decks three at a time, and the INL and settle decks begin their measurements 1 us
+       sooner. CI prints each bench's CPU time: 177 CPU-minutes in the CI run at 9f80b06,
+       which took 27.5 minutes on 8 cores.
      - doc/run_times.rst; the CI run on a clean clone.
 

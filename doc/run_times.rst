@@ -1,85 +1,129 @@
 Run times
 =========
 
-Time of each run of each bench in the last CI run (``.ci/run`` on a clean clone at commit
-9db1224, on a machine with 8 cores), taken as the time from the run's deck or command to its
-last output file. Eight runs share the cores at once, so a run is slower than alone. ngspice
-runs on one thread, so the time of a run is close to its CPU time; the flow runs on two.
-Sign-off multiplies each bench by the runs it makes: the corners, the ``at`` combinations and
-the mismatch samples of its rows. Every transient deck uses the KLU solver; the noise and loop
-decks use the sparse solver (see the design notes, Sign-off time).
+Each CI run prints what every bench cost. ``.ci/run`` runs ``make check`` under
+measure.cputime, which reads the CPU time of every process from /proc twice a second and
+charges it to the run folder the process works in (build/signoff/CONFIGURATION/spec/BENCH/RUN).
+The total is exact, because it is the CPU time of every process that ``make check`` waited
+for, the tests and the drawn cells' sign-offs included. A bench's figure is the sum over its
+runs' processes as last sampled, so a run shorter than the half second between samples can be
+missed (one of the capacitor array's twenty ratio runs of about 0.4 s was). ngspice runs on one
+thread and the flow on two.
+
+The figures below are from the last CI run, ``.ci/run`` on a clean clone at commit 9f80b06 on
+a machine with 8 cores, which ended in SIGNOFF PASS for all three configurations and took
+27.5 minutes in all (27.4 of them in ``make check``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Runs in signoff run
-     - Seconds a run
-     - Minutes in all
-   * - gain
+   * - Configuration, bench
+     - Runs
+     - CPU-minutes
+     - Longest run, s
+   * - lucentblock, gain
      - 60 (20 samples at each corner)
-     - 56
-     - 55.8
-   * - frame
+     - 41.0
+     - 45
+   * - lucentblock, frame
      - 3
-     - 846
-     - 42.3
-   * - wake
-     - 3
-     - 409
-     - 20.5
-   * - inl
+     - 29.2
+     - 585
+   * - lucentblock, model
+     - 3 (six decks a corner, three at a time)
+     - 28.7
+     - 588
+   * - lucentblock, inl
      - 6
-     - 328
-     - 32.8
-   * - model
-     - 3 (one a corner; each runs its block decks and segment one after another)
-     - 552
-     - 27.6
-   * - settle
+     - 21.4
+     - 221
+   * - lucentblock, wake
+     - 3
+     - 18.3
+     - 381
+   * - lucentblock, settle
      - 8 (6 for settling, 2 for settling_slow_hot)
-     - 104
-     - 13.9
-   * - power
+     - 10.5
+     - 83
+   * - lucentblock, power
      - 2
-     - 202
-     - 6.7
-   * - flow
+     - 6.4
+     - 195
+   * - lucentblock, flow
      - 1 (on two cores)
-     - 276
-     - 4.6
-   * - noise
-     - 4
-     - 71
      - 4.7
-   * - loop
+     - 280
+   * - lucentblock, noise
+     - 4
+     - 4.3
+     - 72
+   * - lucentblock, loop
      - 12
-     - 14
+     - 2.5
+     - 19
+   * - lucentblock, planted faults (settle twice, logic, switches twice)
+     - 5
      - 2.8
-   * - logic
+     - 73
+   * - lucentblock, logic
      - 1
-     - 14
      - 0.2
-   * - switches
-     - 2
-     - 2
+     - 15
+   * - lucentblock, switches and extraction
+     - 4
      - 0.1
+     - 1
+   * - ota, loop, DRC, extraction
+     - 14
+     - 1.1
+     - 16
+   * - caparray, ratio, planted fault, DRC, extraction
+     - 43
+     - 0.6
+     - 16
+   * - tests and builds outside sign-off
+     -
+     - 4.4
+     -
 
-The sum is about 212 CPU-minutes. The planted faults add about 1.4 minutes at the end of
-the readout's run (the settle bench twice at ss, 1.62 V, 70 C, the logic bench and the switch
-bench), the drawn cells' own configurations about 2 minutes, and the tests about 3 minutes;
-the last two run beside the readout's sign-off. Run alone, the model bench took about 5 minutes
-a corner (ff_hot) and the wake bench about 8 (ss_cold, before its step limit of 5 ns).
-For its first 14 minutes this CI run shared the machine with the runs of ``make
-datasheet-plots`` (two at a time), which slowed the frame, inl and gain benches.
+The whole of ``make check`` took 177.3 CPU-minutes. The longest single run was the model
+bench at one corner, 9.8 minutes. On a machine with 2 cores the same work would take about
+half the CPU time plus the longest run, 98 minutes.
 
-The whole CI run took 30.4 minutes (1826 s), of which the readout's spec check took
-28.7 minutes. Sign-off starts the wake bench's three runs about 18 minutes in, after
-the runs of the rows listed before it, and the model bench's three runs a minute later; they
-share the cores with the power, flow and fault runs, and the last of them ends about
-29 minutes in. The three runs before it took 29.8 minutes (commit e5ab9c7, before
-the noise changes, which made the transient benches about a fifth slower), 30.9 minutes
-(fbe7e5a, with the model bench running two simulations at a time beside sign-off's eight) and
-30.7 minutes (a5cef52, with the wake bench's steps limited to 1 ns). This run misses the 30
-minutes that CI aims at by 26 s. On a machine with 2 cores
-the same work would take about 106 minutes.
+The speed of this machine changes from hour to hour, and with it every figure above. The
+same frame decks took 1401 CPU-seconds in the CI run at 1a1ab49 and 1846 in the run at
+c7ad050 an hour later, and one gain deck run alone took 20.9 s at one time and 28 to 31 s
+about 45 minutes later. Eight ngspice runs at once also each take about 1.5 times their CPU time
+alone. The CI runs made while the run times were cut (design notes, Sign-off time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - CI run
+     - CPU-minutes
+     - Result
+   * - 9db1224
+     - 30.4 minutes
+     - about 212
+     - SIGNOFF PASS; for its first 14 minutes the machine also ran ``make datasheet-plots``
+   * - 1a1ab49
+     - 21.8 minutes
+     - 151
+     - SIGNOFF PASS, but with the gain deck at 2 ns steps, which moved the ratio at ff_hot by
+       0.7%; not kept
+   * - c7ad050
+     - 28.1 minutes
+     - 192
+     - SIGNOFF PASS; one test of measure.cputime failed on a figure rounded to 0.01 minutes
+   * - 9f80b06
+     - 27.5 minutes
+     - 177
+     - SIGNOFF PASS, 291 tests passed
+
+In the run at 9f80b06 the INL and frame runs start first and end 8 and 11 minutes into the
+readout's sign-off, the gain runs fill the cores from about 4 to 13 minutes, and the settle,
+noise, wake, power and model runs follow. The wake runs, which start at 13.5 minutes, take
+about 10 minutes beside the model's decks. The flow, whose rows come after the model's, starts
+21 minutes in and ends the readout's runs at 26 minutes, and the planted faults take the last
+1.3 minutes.

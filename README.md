@@ -27,12 +27,13 @@ noise and the OTA offset cancel.
 ## Results
 
 The figures below come from the sign-off run that CI makes (`signoff run
-signoff/lucentblock.toml`, run by `.ci/run` on a clean clone, commit 9db1224) at the locked
+signoff/lucentblock.toml`, run by `.ci/run` on a clean clone, commit 9f80b06) at the locked
 corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). The OTA and the
 capacitor array are simulated from their extracted layouts, every other block from its
 schematic. The sequencer's figures come from its Icarus bench and from its routed layout
 (OpenROAD, sky130hd). The readout's configuration ends in SIGNOFF PASS, and the CI run took
-30.4 minutes on 8 cores, 26 s over the 30 minutes that CI aims at (doc/run_times.rst).
+27.5 minutes and 177 CPU-minutes on 8 cores (doc/run_times.rst, where `.ci/run`'s table of
+each bench's CPU time is kept).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -48,7 +49,7 @@ schematic. The sequencer's figures come from its Icarus bench and from its route
 | active_power (analog supply) | 1.5 mW | 1.33 mW | tt |
 | sleep_current (analog supply) | 1 uA | 0.01 uA | tt |
 | sleep_current_fast, stretch | 2 uA | 1.0 uA | ff_hot |
-| model_agreement (model bench) | 1.2 mV | 0.52 mV | ss_cold (0.33 mV at the best corner) |
+| model_agreement (model bench) | 1.2 mV | 0.50 mV | ss_cold (0.31 mV at the best corner) |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | |
 | flow_setup_slack, flow_hold_slack (routed, slow and fast, 5% derate) | 0 ns | 34.3 ns, 0.23 ns | |
 | flow_violations (routing and antenna) | 0 | 0 | |
@@ -59,7 +60,7 @@ schematic. The sequencer's figures come from its Icarus bench and from its route
 The drawn blocks alone, in their own configurations in the same run, end in SIGNOFF PASS with
 DRC, LVS and extraction clean: the extracted capacitor array's (Cf_a + Cf_b) / Cf_a is 2.0021
 to 2.0033 over 20 mismatch samples (limit 1.98 to 2.02), and the extracted OTA's phase margin
-is at least 65.3 deg (ff_hot, low range, reset loop). The planted layout fault is caught by LVS
+is at least 65.4 deg (ff_hot, low range, reset loop). The planted layout fault is caught by LVS
 and by the ratio. The readout's three planted faults are caught in the same run: a bottom-plate
 switch ten times too long (switch_bottom_vg), the reference's sinks at a quarter of their width
 (settling_slow_hot) and valid ending on the edge that opens phi2 (logic_bench).
