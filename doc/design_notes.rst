@@ -579,7 +579,8 @@ three decks take 9%, 9% and 21% fewer time points. The frame bench with 5 ns ste
 it was. The model bench's six decks (about 270 s in all at tt) start among the last runs of a
 sign-off, when cores come free, so they now run three at a time. ``.ci/run`` samples the CPU
 time of every process from /proc while ``make check`` runs (measure.cputime) and prints each
-bench's CPU time, the longest run and the 2-core estimate after it.
+bench's CPU time, the longest run and the 2-core estimate after it. The CI run at 9f80b06,
+with all of the above, took 27.5 minutes and 177 CPU-minutes (doc/run_times.rst).
 
 Model agreement
 ---------------
