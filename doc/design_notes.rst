@@ -564,7 +564,9 @@ with chgtol=1e-15 as well, so the larger step had moved the ratio by 0.7%. The h
 after the lines' step (high_b, low_b) had moved by about 1 mV while the others stayed within
 0.06 mV. The gain deck is back at 1 ns. The same change does not suit the INL bench either:
 with chgtol=1e-15 and 5 ns steps the low range read 0.425 mV against 0.314 mV today and
-0.327 mV with chgtol=1e-15 and 1 ns steps, so its steps stay at 1 ns.
+0.327 mV with chgtol=1e-15 and 1 ns steps, so its steps stay at 1 ns. The frame bench with
+5 ns steps and chgtol=1e-15 read 0.571 mV against 0.568 mV and was only 7% faster, because the
+logic's edges set its steps, and it was left as it was.
 
 Three decks spent their first microsecond or more waiting after an operating point that is
 already at rest. The gain deck now takes its first sample 0.1 us in (0.25 us before) and ends
@@ -574,9 +576,11 @@ change was run on copies of the decks of the CI run at c7ad050 with the same mis
 samples. The gain ratios of ff_hot samples 2 and 20, tt sample 5 and ss_cold sample 9 moved by
 0.00001 at most, the six INL figures by 0.0001 mV at most, and the eight settling figures
 (both ranges at every corner and at ss, 1.62 V, 70 C) not at all in the digits printed. The
-three decks take 9%, 9% and 21% fewer time points. The frame bench with 5 ns steps and chgtol=1e-15 read 0.571 mV against
-0.568 mV and was only 7% faster, because the logic's edges set its steps, and it was left as
-it was. The model bench's six decks (about 270 s in all at tt) start among the last runs of a
+three decks take 9%, 9% and 21% fewer time points. With the reference's sinks at a quarter of
+their width (the planted fault) the shorter settle deck still read 5.2 and 7.3 mV at ss,
+1.62 V, 70 C.
+
+The model bench's six decks (about 270 s in all at tt) start among the last runs of a
 sign-off, when cores come free, so they now run three at a time. ``.ci/run`` samples the CPU
 time of every process from /proc while ``make check`` runs (measure.cputime) and prints each
 bench's CPU time, the longest run and the 2-core estimate after it. The CI run at 9f80b06,
