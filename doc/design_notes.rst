@@ -551,8 +551,8 @@ same figures as the two before it; the wake bench's runs started about 14 minute
 took about 8 minutes.
 
 Four later CI runs took 29.8 to 30.9 minutes. Eight ngspice runs on this machine's eight cores
-each take about 1.5 times their CPU time alone (eight copies of a short gain deck: 11 to 14 s
-each against 7.9 s alone), so a CPU-minute measured alone costs more inside sign-off. We
+each take about 1.5 times their CPU time alone (eight copies of a short gain deck took 10.6 to
+12.9 s of CPU time each, against 7.7 s for one alone), so a CPU-minute measured alone costs more inside sign-off. We
 timed the largest benches alone at tt, each deck as sign-off writes it and run by ngspice in a
 copy of its run folder. The gain bench, whose 60 runs were the largest share, took 20.9 s a
 run. With steps of at most 2 ns it took 12.7 s and gave a ratio of 1.99998 against 1.99985,
@@ -576,7 +576,8 @@ change was run on copies of the decks of the CI run at c7ad050 with the same mis
 samples. The gain ratios of ff_hot samples 2 and 20, tt sample 5 and ss_cold sample 9 moved by
 0.00001 at most, the six INL figures by 0.0001 mV at most, and the eight settling figures
 (both ranges at every corner and at ss, 1.62 V, 70 C) not at all in the digits printed. The
-three decks take 9%, 9% and 21% fewer time points. With the reference's sinks at a quarter of
+three decks take 9%, 9% and 21% fewer time points. The CI run at 9f80b06, with all 60 gain
+samples, read ratios from 1.9988 to 2.0015, as at 9db1224 with the longer deck. With the reference's sinks at a quarter of
 their width (the planted fault) the shorter settle deck still read 5.2 and 7.3 mV at ss,
 1.62 V, 70 C.
 

@@ -4,8 +4,8 @@ Run times
 Each CI run prints what every bench cost. ``.ci/run`` runs ``make check`` under
 measure.cputime, which reads the CPU time of every process from /proc twice a second and
 charges it to the run folder the process works in (build/signoff/CONFIGURATION/spec/BENCH/RUN).
-The total is exact, because it is the CPU time of every process that ``make check`` waited
-for, the tests and the drawn cells' sign-offs included. A bench's figure is the sum over its
+The total is the CPU time that the kernel adds up for ``make check`` and every process it and
+its children waited for, the tests and the drawn cells' sign-offs included. A bench's figure is the sum over its
 runs' processes as last sampled, so a run shorter than the half second between samples can be
 missed (one of the capacitor array's twenty ratio runs of about 0.4 s was). ngspice runs on one
 thread and the flow on two.
@@ -90,10 +90,14 @@ The whole of ``make check`` took 177.3 CPU-minutes. The longest single run was t
 bench at one corner, 9.8 minutes. On a machine with 2 cores the same work would take about
 half the CPU time plus the longest run, 98 minutes.
 
+A failed sample of /proc (a stat line it cannot read, or a /proc that does not list the
+recorder itself) fails the CI run after ``make check`` has ended, so the table never shows
+zeros in place of figures.
+
 The speed of this machine changes from hour to hour, and with it every figure above. The
 same frame decks took 1401 CPU-seconds in the CI run at 1a1ab49 and 1846 in the run at
-c7ad050 an hour later, and one gain deck run alone took 20.9 s at one time and 28 to 31 s
-about 45 minutes later. Eight ngspice runs at once also each take about 1.5 times their CPU time
+c7ad050 an hour later, and one gain deck took 20.9 s beside one other run at one time and
+28 to 31 s alone about 45 minutes later. Eight ngspice runs at once also each take about 1.5 times their CPU time
 alone. The CI runs made while the run times were cut (design notes, Sign-off time):
 
 .. list-table::

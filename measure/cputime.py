@@ -26,9 +26,12 @@ def process_times(proc):
             continue
 
         # the command name is in parentheses and may hold spaces
-        name = stat[stat.index("(") + 1:stat.rindex(")")]
-        fields = stat[stat.rindex(")") + 2:].split()
-        user, system, start = int(fields[11]), int(fields[12]), int(fields[19])
+        try:
+            name = stat[stat.index("(") + 1:stat.rindex(")")]
+            fields = stat[stat.rindex(")") + 2:].split()
+            user, system, start = int(fields[11]), int(fields[12]), int(fields[19])
+        except (ValueError, IndexError):
+            raise MeasureError(f"cannot read {entry / 'stat'}: {stat[:80]!r}")
         paths = [os.fsdecode(argument) for argument in arguments if argument.startswith(b"/")]
         seen[(int(entry.name), start)] = ((user + system) / TICK, [cwd, *paths], name)
     return seen
@@ -62,14 +65,23 @@ def classify(places, signoff):
 
 def record(command, signoff, interval, proc=Path("/proc")):
     """Run `command`; return its exit status, its wall and CPU seconds, and the processes seen."""
+    # A /proc that does not show this process would give a table of zeros
+    if not any(pid == os.getpid() for pid, _ in process_times(proc)):
+        raise MeasureError(f"{proc} does not list this process")
+
     processes = {}
     start = time.monotonic()
     child = subprocess.Popen(command)
-    while child.poll() is None:
-        for key, value in process_times(proc).items():
-            if key[0] != os.getpid():
-                processes[key] = value
-        time.sleep(interval)
+    try:
+        while child.poll() is None:
+            for key, value in process_times(proc).items():
+                if key[0] != os.getpid():
+                    processes[key] = value
+            time.sleep(interval)
+    except Exception:
+        # the command is never left running behind a failed sample
+        child.wait()
+        raise
     wall = time.monotonic() - start
     usage = os.times()
     total = usage.children_user + usage.children_system

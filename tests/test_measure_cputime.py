@@ -102,3 +102,36 @@ def test_bad_interval_fails(tmp_path, failed):
 def test_classify(places, expected):
     from measure.cputime import classify
     assert classify(places, Path("/x/signoff")) == expected
+
+
+def fake_proc(folder, stat):
+    """A /proc with one entry, this process's, whose stat file holds `stat`."""
+    entry = folder / "proc" / str(os.getpid())
+    entry.mkdir(parents=True)
+    (entry / "stat").write_text(stat)
+    (entry / "cmdline").write_bytes(b"python3\0")
+    (entry / "cwd").symlink_to(folder)
+    return folder / "proc"
+
+
+def test_unreadable_proc_fails(tmp_path):
+    from measure.cli import MeasureError
+    from measure.cputime import record
+    (tmp_path / "proc").mkdir()
+    with pytest.raises(MeasureError, match="does not list"):
+        record(["true"], tmp_path / "signoff", 0.05, proc=tmp_path / "proc")
+
+
+def test_garbled_stat_fails_after_the_command(tmp_path):
+    from measure.cli import MeasureError
+    from measure.cputime import record
+    proc = fake_proc(tmp_path, f"{os.getpid()} (python3) S " + " ".join(["0"] * 50))
+
+    # the command adds a process whose stat line is cut short, then finishes its own work
+    other = proc / "999999"
+    marker = tmp_path / "done"
+    command = (f"mkdir {other} && echo '999999 (ngspice) R 1' > {other}/stat && : > {other}/cmdline "
+               f"&& ln -s {tmp_path} {other}/cwd && sleep 0.3 && touch {marker}")
+    with pytest.raises(MeasureError, match="cannot read"):
+        record(["sh", "-c", command], tmp_path / "signoff", 0.05, proc=proc)
+    assert marker.is_file()
