@@ -10,7 +10,7 @@ runs' processes as last sampled, so a run shorter than the half second between s
 missed (one of the capacitor array's twenty ratio runs of about 0.4 s was). ngspice runs on one
 thread and the flow on two.
 
-The figures below are from the last CI run, ``.ci/run`` on a clean clone at commit 9f80b06 on
+The figures below are from the CI run of ``.ci/run`` on a clean clone at commit 9f80b06 on
 a machine with 8 cores, which ended in SIGNOFF PASS for all three configurations and took
 27.5 minutes in all (27.4 of them in ``make check``).
 
@@ -124,6 +124,11 @@ alone. The CI runs made while the run times were cut (design notes, Sign-off tim
      - 27.5 minutes
      - 177
      - SIGNOFF PASS, 291 tests passed
+   * - 6938f47
+     - 27.2 minutes
+     - 186
+     - SIGNOFF PASS, 293 tests passed; the same benches as at 9f80b06, with measure.cputime
+       failing on a /proc it cannot read; 2-core estimate 104 minutes
 
 In the run at 9f80b06 the INL and frame runs start first and end 8 and 11 minutes into the
 readout's sign-off, the gain runs fill the cores from about 4 to 13 minutes, and the settle,
