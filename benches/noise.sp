@@ -77,12 +77,27 @@ bbranches branches 0 v =
 + + v(xdut.xintegrator.top12) - v(xdut.xintegrator.bottom12) + v(xdut.xintegrator.top13) - v(xdut.xintegrator.bottom13)
 + + v(xdut.xintegrator.top14) - v(xdut.xintegrator.bottom14) + v(xdut.xintegrator.top15) - v(xdut.xintegrator.bottom15)
 
-* held output from the sample: (Cs/Cf) times that sum, less (Cp/Cf) times vg, whose charge on Cp
-* the transfer also moves. The gains are DC sources set once Cf and Cp are measured, so the
-* product with them is linear in the noise analysis.
+* held output from the sample: (Cs/Cf) times that sum, less the charge that the plates' own
+* parasitic and the summing node's Cp hold at the sample, over Cf. The gains are DC sources set
+* once the capacitances are measured, so the product with them is linear in the noise analysis.
 vsampled_gain sampled_gain 0 0
+vplate_gain plate_gain 0 0
 vmemory_gain memory_gain 0 0
-bsampled sampled 0 v = v(sampled_gain) * v(branches) - v(memory_gain) * v(xdut.xintegrator.vg)
+bsampled sampled 0 v = v(sampled_gain) * v(branches) - v(plate_gain) * v(plates)
++ - v(memory_gain) * v(xdut.xintegrator.vg)
+
+* the state just after phi1e opens, for the plate node's capacitance: phi1e_b held high through
+* rforce_phi1e, which is 1 Tohm except in that measurement. The bottom plates then float near vref,
+* between the open MBOTREF and MBOTVG.
+vforce_phi1e force_phi1e 0 {vdd}
+rforce_phi1e force_phi1e xdut.xintegrator.phi1e_b 1T
+iprobe_plate 0 xdut.xintegrator.bottom0 dc 0 ac 0
+iprobe_top 0 xdut.xintegrator.top0 dc 0 ac 0
+bplates plates 0 v =
++ v(xdut.xintegrator.bottom0) + v(xdut.xintegrator.bottom1) + v(xdut.xintegrator.bottom2) + v(xdut.xintegrator.bottom3)
++ + v(xdut.xintegrator.bottom4) + v(xdut.xintegrator.bottom5) + v(xdut.xintegrator.bottom6) + v(xdut.xintegrator.bottom7)
++ + v(xdut.xintegrator.bottom8) + v(xdut.xintegrator.bottom9) + v(xdut.xintegrator.bottom10) + v(xdut.xintegrator.bottom11)
++ + v(xdut.xintegrator.bottom12) + v(xdut.xintegrator.bottom13) + v(xdut.xintegrator.bottom14) + v(xdut.xintegrator.bottom15)
 
 * shared sources: currents into vref and vbn, driven in their own .ac only
 iprobe_vref 0 xdut.vref dc 0 ac 0
@@ -109,6 +124,23 @@ let reset_gain = real(v(vout) / v(xdut.vref))
 set reset_gain_value = "$&reset_gain"
 alter @iprobe_vref[acmag] = 0
 
+* just after phi1e opens: the plate node's capacitance from a current into bottom0, and Cs as the
+* share of a top-plate swing that reaches the floating bottom plate
+alter vsample dc = $vdd_value
+alter rforce_phi1e = 1
+alter @iprobe_plate[acmag] = 1
+ac lin 1 1meg 1meg
+let plate = imag(1 / v(xdut.xintegrator.bottom0)) / (2*pi*frequency)
+set plate_value = "$&plate"
+alter @iprobe_plate[acmag] = 0
+alter @iprobe_top[acmag] = 1
+ac lin 1 1meg 1meg
+let cs = $plate_value * real(v(xdut.xintegrator.bottom0) / v(xdut.xintegrator.top0))
+set cs_value = "$&cs"
+alter @iprobe_top[acmag] = 0
+alter rforce_phi1e = 1T
+alter vsample dc = 0
+
 * transfer: the held output
 alter vtransfer dc = $vdd_value
 noise v(vout) vnoise_input dec 20 10 10G 1
@@ -125,17 +157,20 @@ alter @iprobe_vref[acmag] = 1
 ac dec 20 10 10G
 write response_vref_held.raw v(vout) v(xdut.vref)
 let cp = $cf_value * (real(v(vout)[0] / v(xdut.vref)[0]) - 1)
-let sampled_gain = 100f / $cf_value
-let memory_gain = cp / $cf_value
+let cp_reset = $cf_value * ($reset_gain_value - 1)
+let sampled_gain = $cs_value / $cf_value
+let plate_gain = ($plate_value - $cs_value) / $cf_value
+let memory_gain = cp_reset / $cf_value
 alter @iprobe_vref[acmag] = 0
 echo "kelvin $kelvin_value" > noise_circuit.txt
 echo "range_high $range_value" >> noise_circuit.txt
-echo "cs 100e-15" >> noise_circuit.txt
+echo "cs $cs_value" >> noise_circuit.txt
+echo "plate $plate_value" >> noise_circuit.txt
 echo "cf $cf_value" >> noise_circuit.txt
 echo "cp $&cp" >> noise_circuit.txt
-let cp_reset = $cf_value * ($reset_gain_value - 1)
 echo "cp_reset $&cp_reset" >> noise_circuit.txt
 alter vsampled_gain dc = $&sampled_gain
+alter vplate_gain dc = $&plate_gain
 alter vmemory_gain dc = $&memory_gain
 
 * transfer: the held output's response to vbn and to the OTA's input

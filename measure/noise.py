@@ -13,15 +13,18 @@ from measure.cli import MeasureError, Parser, figure, run
 
 BOLTZMANN = 1.380649e-23
 
-# The reset switch's own noise is the Cf reset term, not part of the sample
+# The reset switch's own noise is the Cf reset term, and the sampling switches' the plate node's
+# kT C; neither is part of the sample's .noise sum
 RESET = "xdut.xintegrator.xfeedback.xmreset"
+SAMPLING_SWITCH = re.compile(r"^xdut\.xintegrator\.xbranch\d+\.xm(topp|topn|botref|botdum)$")
 PIXEL = re.compile(r"^xdut\.xpixels\.xpixel\d+\.")
+UNITS = 16
 
 NOISE_FILES = ["held", "sampled"]
 # Shared sources: name, instance prefix of their devices, and the node their .ac drives
 SOURCES = [("vref", "xdut.xpixels.xreference.", "vref"), ("bias", "xdut.xbias.", "vbn"),
            ("ota", "xdut.xintegrator.xota.", "ota")]
-CIRCUIT_KEYS = ["kelvin", "range_high", "cs", "cf", "cp", "cp_reset"]
+CIRCUIT_KEYS = ["kelvin", "range_high", "cs", "plate", "cf", "cp", "cp_reset"]
 # Interpolated points between two of the bench's, so that the integration follows
 # the densities' slopes and the responses' phase
 REFINE = 8
@@ -136,9 +139,16 @@ def read_circuit(path):
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
     if not (200 < values["kelvin"] < 500) or values["range_high"] not in (0.0, 1.0) \
-            or not all(0 < values[key] < 1e-11 for key in ["cs", "cf", "cp", "cp_reset"]):
+            or not all(0 < values[key] < 1e-11 for key in ["cs", "plate", "cf", "cp", "cp_reset"]) \
+            or values["plate"] < values["cs"]:
         raise MeasureError(f"{path} holds a value out of its range")
     return values
+
+
+def sampling_power(kelvin, plate, cf, units=UNITS):
+    """Pair variance in V^2 of the charge that bottom-plate sampling freezes: kT times the plate
+    node's capacitance on each unit as MBOTREF opens, moved onto Cf, for two samples."""
+    return 2 * units * BOLTZMANN * kelvin * plate / cf ** 2
 
 
 # Weights as sums of cos(2 pi f lag) and sin(2 pi f lag) with coefficients in f
@@ -299,6 +309,7 @@ class Pair:
         if len(spectra["sampled"].frequency) != len(grid) or np.any(np.abs(spectra["sampled"].frequency / grid - 1) > 1e-9):
             raise MeasureError("the two noise runs are not on one frequency grid")
         self.kelvin, self.cs, self.cf = circuit["kelvin"], circuit["cs"], circuit["cf"]
+        self.plate = circuit["plate"]
         self.cp, self.cp_reset = circuit["cp"], circuit["cp_reset"]
         self.delay = delay
 
@@ -312,6 +323,9 @@ class Pair:
             raise MeasureError("noise_sampled.raw holds no photodiode")
         if not any(path.startswith(RESET) for path in self.sampled):
             raise MeasureError(f"noise_sampled.raw holds no device under {RESET}")
+        switches = [path for path in self.sampled if SAMPLING_SWITCH.match(path)]
+        if len(switches) != 4 * UNITS:
+            raise MeasureError(f"noise_sampled.raw holds {len(switches)} sampling switches, not {4 * UNITS}")
 
         # Each shared group acts as one unit source with a response at each instant. Its
         # density is the one that best gives the group's measured densities at both, so it
@@ -329,16 +343,19 @@ class Pair:
                 raise MeasureError(f"no device under {prefix} in the noise runs")
             self.sources.append(Source(name, prefix, devices, sample, hold))
 
-        # vout per volt of a slow vref step, 1 - 16 Cs/Cf by the charge balance
+        # vout per volt of a slow vref step by the charge balance: the sixteen plate nodes and Cp
+        # at the sample, less the Cp that the transfer leaves on the summing node. The dummy's
+        # channel is on the plate node in the sample only, so the two Cp differ by more than the
+        # plates' parasitic. A wrong operating point in either state shows here first.
         step = response("vref_sample", "sampled") + response("vref_held", "vout")
         self.vref_step = float(np.real(step[0] / response("vref_sample", "xdut.vref")[0]))
-        # A wrong operating point in either state shows here first
-        if abs(self.vref_step - (1 - 16 * self.cs / self.cf)) > 0.1:
-            raise MeasureError(f"a slow vref step gives {self.vref_step:.3f} at the output, "
-                               f"not 1 - 16 Cs/Cf = {1 - 16 * self.cs / self.cf:.3f}")
+        balance = 1 - (UNITS * self.plate + self.cp_reset - self.cp) / self.cf
+        if abs(self.vref_step - balance) > 0.01:
+            raise MeasureError(f"a slow vref step gives {self.vref_step:.4f} at the output, "
+                               f"not {balance:.4f} by the charge balance")
 
     def terms(self, spacing):
-        """Each term's contributions in V^2 by device, and the Cf reset term in V^2."""
+        """Each term's contributions in V^2 by device, and the Cf reset and sampling terms in V^2."""
         pair = pair_terms(spacing)
         plain = kernel(self.fine, pair)
         shared = tuple(source.prefix for source in self.sources)
@@ -347,7 +364,7 @@ class Pair:
         for path, density in self.sampled.items():
             if path in self.dark:
                 result["dark"][path] = float(np.dot(density, plain))
-            elif not path.startswith(shared + (RESET,)):
+            elif not path.startswith(shared + (RESET,)) and not SAMPLING_SWITCH.match(path):
                 result["sampled"][path] = float(np.dot(density, plain))
         for path, density in self.held.items():
             if not path.startswith(shared):
@@ -361,7 +378,7 @@ class Pair:
 
         # kT (Cf + Cp) of charge as the reset opens, on the summing node without the bottom plates
         reset = 2 * BOLTZMANN * self.kelvin * (self.cf + self.cp_reset) / self.cf ** 2
-        return result, reset
+        return result, reset, sampling_power(self.kelvin, self.plate, self.cf)
 
 
 # Report
@@ -406,13 +423,14 @@ def measure(args):
         raise MeasureError("spacings, delay and the contributor count must be positive")
     pair = Pair(args.folder, args.delay)
 
-    lines = [figure("cf_ff", 1e15 * pair.cf, 2), figure("cp_ff", 1e15 * pair.cp, 2),
+    lines = [figure("cs_ff", 1e15 * pair.cs, 2), figure("plate_ff", 1e15 * pair.plate, 2),
+             figure("cf_ff", 1e15 * pair.cf, 2), figure("cp_ff", 1e15 * pair.cp, 2),
              figure("cp_reset_ff", 1e15 * pair.cp_reset, 2), figure("vref_step_gain", pair.vref_step, 4)]
     totals, notes = [], []
     for spacing in spacings:
         name = label(spacing)
-        terms, reset = pair.terms(spacing)
-        total = reset
+        terms, reset, sampling = pair.terms(spacing)
+        total = reset + sampling
         for term in TERMS:
             power = sum(terms[term].values())
             total += power
@@ -423,12 +441,15 @@ def measure(args):
         notes.append(f"dark contributors, pair {name} apart: {leaders(terms['dark'], args.contributors)}")
         totals.append((spacing, uv(total)))
     lines.append(figure("reset_uv", uv(reset), 2))
+    lines.append(figure("sampling_uv", uv(sampling), 2))
 
     spacing, worst = largest(totals)
     lines.append(figure("noise_uv", worst, 2))
     lines += [f"largest {note}" for note in notes]
     lines.append(f"note: noise_uv is the pair {label(spacing)} apart, estimated from .noise and .ac in the sample "
-                 "and transfer states (10 Hz to 10 GHz) plus the Cf reset's kT/C, not a periodic noise analysis. "
+                 "and transfer states (10 Hz to 10 GHz), with the sampling switches left out of the sample's sum, "
+                 "plus two terms by formula: the Cf reset's kT/C and the sampling's kT times the plate node "
+                 "(plate_ff) on each of the sixteen units. It is not a periodic noise analysis. "
                  "The dark_* figures, the photodiodes' own shot noise (dark current and the reset pfet's off "
                  "current), are the pixels' dark-current noise and are left out of noise_uv")
     return lines

@@ -11,6 +11,8 @@ DELAY = 187.5e-9
 CS = 100e-15
 CP = 0.4e-12
 CP_RESET = 0.25e-12
+# The plates' parasitic that the transfer finds on the summing node, Cp less the reset's Cp
+PLATE = CS + (CP - CP_RESET) / 16
 KELVIN = 300.0
 GRID = 10 ** (1 + np.arange(181) / 20)
 
@@ -22,6 +24,8 @@ BIAS = "onoise.m.xdut.xbias.xmdna.msky130_fd_pr__nfet_01v8"
 FOLLOWER = "onoise.m.xdut.xpixels.xpixel0.xmfollow.msky130_fd_pr__nfet_01v8_lvt"
 DIODE = "onoise_d.xdut.xpixels.xpixel0.xdphoto.dsky130_fd_pr__diode_pw2nd_05v5"
 PIXEL_RESET = "onoise.m.xdut.xpixels.xpixel0.xmreset.msky130_fd_pr__pfet_01v8"
+SAMPLING = [f"onoise.m.xdut.xintegrator.xbranch{unit}.xm{name}.msky130_fd_pr__pfet_01v8_lvt"
+            for unit in range(16) for name in ["topp", "topn", "botref", "botdum"]]
 
 
 def cf_of(range_high):
@@ -163,19 +167,23 @@ def write_noise(path, devices):
 class Bench:
     """The noise bench's files, with flat responses and chosen densities."""
 
-    def __init__(self, folder, range_high=0, held=None, sampled=None):
+    def __init__(self, folder, range_high=0, held=None, sampled=None, plate=PLATE, kelvin=KELVIN):
         self.folder = folder
         cf = cf_of(range_high)
+        cp = CP_RESET + 16 * (plate - CS)
         flat = np.ones_like(GRID)
         tiny = np.full_like(GRID, 1e-30)
         self.held = held or {OTA: 4e-17 * flat, SWITCH: 1e-17 * flat, REPLICA: 1e-17 * flat, BIAS: 1e-17 * flat}
         self.sampled = sampled or {FOLLOWER: 2e-17 * flat, DIODE: 1e-17 * flat, PIXEL_RESET: 1e-17 * flat,
                                    RESET: 1e-17 * flat, REPLICA: 4e-17 * flat, BIAS: tiny, OTA: 1e-18 * flat}
-        self.circuit = {"kelvin": KELVIN, "range_high": range_high, "cs": CS, "cf": cf, "cp": CP, "cp_reset": CP_RESET}
+        # The sampling switches are in the run, and left out of its sum
+        self.sampled.update({name: 5e-17 * flat for name in SAMPLING})
+        self.circuit = {"kelvin": kelvin, "range_high": range_high, "cs": CS, "plate": plate, "cf": cf, "cp": cp,
+                        "cp_reset": CP_RESET}
         impedance = 100.0 * flat
         self.responses = {
-            "vref_held": (["vout", "v(xdut.vref)"], [(1 + CP / cf) * impedance, impedance]),
-            "vref_sample": (["v(sampled)", "v(xdut.vref)"], [-(16 * CS + CP) / cf * impedance, impedance]),
+            "vref_held": (["vout", "v(xdut.vref)"], [(1 + cp / cf) * impedance, impedance]),
+            "vref_sample": (["v(sampled)", "v(xdut.vref)"], [-(16 * CS + cp) / cf * impedance, impedance]),
             "vbn_held": (["vout", "v(xdut.vbn)"], [-0.7 * flat, flat]),
             "vbn_sample": (["v(sampled)", "v(xdut.vbn)"], [0.2 * flat, flat]),
             "ota_held": (["vout"], [3.5 * flat]),
@@ -224,10 +232,22 @@ def test_bench_terms(tmp_path, measure):
 
     reset = 2 * 1.380649e-23 * KELVIN * (0.8e-12 + CP_RESET) / 0.8e-12 ** 2
     assert figures["reset_uv"] == pytest.approx(1e6 * math.sqrt(reset), abs=0.01)
+    sampling = 2 * 16 * 1.380649e-23 * KELVIN * PLATE / 0.8e-12 ** 2
+    assert figures["sampling_uv"] == pytest.approx(1e6 * math.sqrt(sampling), abs=0.01)
     assert figures["cp_ff"] == pytest.approx(400, abs=0.01)
-    terms = ["sampled_1ms_uv", "held_1ms_uv", "vref_1ms_uv", "bias_1ms_uv", "reset_uv"]
+    assert figures["plate_ff"] == pytest.approx(1e15 * PLATE, abs=0.01)
+    terms = ["sampled_1ms_uv", "held_1ms_uv", "vref_1ms_uv", "bias_1ms_uv", "reset_uv", "sampling_uv"]
     assert figures["pair_1ms_uv"] == pytest.approx(math.sqrt(sum(figures[name] ** 2 for name in terms)), rel=1e-4)
     assert figures["noise_uv"] == max(figures["pair_1ms_uv"], figures["pair_5us_uv"])
+
+
+@pytest.mark.parametrize("plate, expected", [(120e-15, 157.6), (100e-15, 143.9)])
+def test_sampling_known_answer(tmp_path, measure, plate, expected):
+    # Sixteen plate nodes of 100 fF and 20 fF of parasitic into 800 fF at 300 K, and the same
+    # without the parasitic
+    result = measure("noise", Bench(tmp_path, range_high=0, plate=plate, kelvin=300.0).write())
+    assert result.returncode == 0, result.stderr
+    assert result.figures["sampling_uv"] == pytest.approx(expected, abs=0.05)
 
 
 def test_shared_vref_in_the_low_range(tmp_path, measure):
@@ -288,6 +308,16 @@ def test_devices_that_miss_the_total_fail(tmp_path, measure, failed):
     data[-16:-8] = np.float64(1e-3).tobytes()
     (folder / "noise_held.raw").write_bytes(bytes(data))
     failed(measure("noise", folder))
+
+
+def test_missing_sampling_switch_fails(tmp_path, measure, failed):
+    bench = Bench(tmp_path)
+    del bench.sampled[SAMPLING[5]]
+    failed(measure("noise", bench.write()))
+
+
+def test_plate_below_cs_fails(tmp_path, measure, failed):
+    failed(measure("noise", Bench(tmp_path, plate=0.9 * CS).write()))
 
 
 def test_missing_photodiode_fails(tmp_path, measure, failed):
