@@ -112,8 +112,9 @@ scene: deps
 	cp build/scene/scene.png doc/scene.png
 
 # Datasheet plots from runs at tt, two cores at most. The settle bench runs at 27 C only. The
-# noise row is met by little, and signoff sim ends non-zero on a bench whose row is missed, so
-# the noise curves are still drawn then; the plot script needs every figure of all four runs.
+# noise row is missed in the low range, and signoff sim ends non-zero on a bench whose row is
+# missed, so the noise curves are still drawn then; the plot script needs every figure of all
+# four runs.
 DATASHEET := build/datasheet
 
 datasheet-plots: all

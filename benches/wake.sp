@@ -1,4 +1,4 @@
-wake: power_down released with start pending, into WAKE and into RESUME, on the whole analog top
+wake: power_down released at the earliest and latest clock phases, into WAKE and into RESUME
 
 .include spice/pixel_array.sp
 .include spice/integrator.sp
@@ -12,11 +12,12 @@ xdut vdd 0 iref bias_en pixel_reset sample transfer range_q vout
 + lucentblock
 cadc vout 0 1p
 
-* a second readout on the same controls that never sleeps: the value each woken transfer
-* should reach
+* A second readout on the same controls that never sleeps after 50 ns: the value each woken
+* transfer should reach. It starts asleep too, so that its pixels' select switches close on
+* diodes charged as the other readout's are.
 vrail_reference iref_rail_reference 0 {vdd}
 iref_reference iref_rail_reference iref_reference 10u
-venable_reference enable_reference_src 0 {vdd}
+venable_reference enable_reference_src 0 pwl(0 0 50n 0 50.3n {vdd})
 renable_reference enable_reference_src bias_en_reference 500
 xreference vdd 0 iref_reference bias_en_reference pixel_reset sample transfer range_q vout_reference
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
@@ -24,13 +25,48 @@ xreference vdd 0 iref_reference bias_en_reference pixel_reset sample transfer ra
 + lucentblock
 cadc_reference vout_reference 0 1p
 
-* host: out of reset awake (its synchronizer done), asleep 2.6 us with start pending, into WAKE
-* and the reset pass; asleep 2.6 us again inside INTEGRATE with start pending, into RESUME and
-* the first three transfers of the signal pass
-vpower_down power_down_src 0 pwl(0 0 0.8u 0 0.802u {vdd} 3.4u {vdd} 3.402u 0
-+ 7.2u 0 7.202u {vdd} 9.8u {vdd} 9.802u 0)
-vstart start_src 0 pwl(0 0 1.0u 0 1.002u {vdd} 4.0u {vdd} 4.002u 0
-+ 7.4u 0 7.402u {vdd} 10.4u {vdd} 10.402u 0)
+* Asleep from the operating point. The sleeping readout's bias_en is held low until the logic,
+* reset awake, has gone to sleep, so the first release finds the analog top as a long sleep
+* leaves it and the sequencer as a release after any sleep does.
+vforce force 0 pwl(0 1 600n 1 601n 0)
+s_force bias_en 0 force 0 bench_switch
+
+* Asleep levels for the short sleeps. The operating point's vref and bias lines are sampled at
+* time zero, and while the readout sleeps a switch ties each line to its sample. This stands
+* for a sleep long enough that the lines have crept back to their DC levels, which takes
+* milliseconds where a line only floats.
+vsample_op sample_op 0 pwl(0 1 1n 1 1.1n 0)
+bhold hold 0 v = (time > 2n && v(bias_en) < {vdd/2}) ? 1 : 0
+xhold_vref xdut.vref sample_op hold asleep_level
+xhold_vbn xdut.vbn sample_op hold asleep_level
+xhold_vbn_cas xdut.vbn_cas sample_op hold asleep_level
+xhold_vbp xdut.vbp sample_op hold asleep_level
+xhold_vbp_cas xdut.vbp_cas sample_op hold asleep_level
+
+.subckt asleep_level line sample_op hold
+e_sense sensed 0 line 0 1
+s_sample sensed level sample_op 0 bench_switch
+c_level level 0 1
+e_level driven 0 level 0 1
+s_hold line driven hold 0 bench_switch
+.ends asleep_level
+.model bench_switch sw vt=0.5 vh=0 ron=0.1 roff=1e12
+
+* Host. Rising clock edges cross half the supply at 63 ns + k 125 ns. Each release comes
+* 1 ns before an edge (earliest) or 0.5 ns after one (latest, the synchronizers then wait
+* almost a period), with start raised while asleep:
+*   812 ns     WAKE, earliest, from idle
+*   4938.5 ns  RESUME, latest, asleep in INTEGRATE after the reset pass
+*   6313.5 ns  WAKE, latest, asleep in the signal pass, which loses the frame
+*   10562 ns   RESUME, earliest, asleep in INTEGRATE after the reset pass
+vpower_down power_down_src 0 pwl(0 0 529n 0 531n {vdd} 811n {vdd} 813n 0
++ 4639n 0 4641n {vdd} 4937.5n {vdd} 4939.5n 0
++ 6019n 0 6021n {vdd} 6312.5n {vdd} 6314.5n 0
++ 10259n 0 10261n {vdd} 10561n {vdd} 10563n 0)
+vstart start_src 0 pwl(0 0 649n 0 651n {vdd} 1999n {vdd} 2001n 0
++ 4749n 0 4751n {vdd} 5099n {vdd} 5101n 0
++ 6119n 0 6121n {vdd} 7399n {vdd} 7401n 0
++ 10349n 0 10351n {vdd})
 * low range, where the feedback factor is smaller
 vrange range_src 0 0
 * seed 0xACE1
@@ -92,17 +128,20 @@ iphoto_reference15 rdiode15 0 0.2n
 + v(rdiode0)={vdd-0.2} v(rdiode1)={vdd-0.2} v(rdiode2)={vdd-0.2} v(rdiode3)={vdd-0.2} v(rdiode4)={vdd-0.2} v(rdiode5)={vdd-0.2} v(rdiode6)={vdd-0.2} v(rdiode7)={vdd-0.2}
 + v(rdiode8)={vdd-0.2} v(rdiode9)={vdd-0.2} v(rdiode10)={vdd-0.2} v(rdiode11)={vdd-0.2} v(rdiode12)={vdd-0.2} v(rdiode13)={vdd-0.2} v(rdiode14)={vdd-0.2} v(rdiode15)={vdd-0.2}
 
-* KLU: the sparse solver's figures in less time (design notes, Sign-off time); .noise needs the sparse solver
-.options klu
-* steps up to 5 ns between the logic's edges: the wake figure was the same as at 1 ns (787.66 ns
-* at tt) in about three quarters of the time
-.tran 1n 11.4u 0 5n
+* KLU: the sparse solver's figures in less time (design notes, Sign-off time). The default
+* chgtol moves a held value in the low range by about 1 mV.
+.options klu chgtol=1e-15
+.tran 1n 11.46u 0 5n
 .control
 run
 let vout = v(vout)
 let vout_reference = v(vout_reference)
 let transfer = v(transfer)
 let power_down = v(power_down)
-write wake.raw vout vout_reference transfer power_down
+let busy = v(busy)
+let phi1e = v(xdut.xintegrator.phi1e)
+let vref = v(xdut.vref)
+let vref_reference = v(xreference.vref)
+write wake.raw vout vout_reference transfer power_down busy phi1e vref vref_reference
 .endc
 .end

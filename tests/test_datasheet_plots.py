@@ -23,15 +23,18 @@ INL_LEVELS = {1: -0.6e-3, 0: 0.3e-3}
 SETTLE_ERRORS = {1: [0.2e-3, -0.45e-3], 0: [0.1e-3, 0.3e-3]}
 
 
-def noise_post(terms_5us, terms_1ms, reset):
+SAMPLING = 150.0
+
+
+def noise_post(terms_5us, terms_1ms, reset, sampling=SAMPLING):
     """post.log lines of measure.noise for chosen terms, with pairs that add up."""
     lines = ["cf_ff = 843.29", "cp_ff = 476.99"]
     pairs = {}
     for label, terms in [("5us", terms_5us), ("1ms", terms_1ms)]:
-        pairs[label] = float(np.sqrt(sum(value ** 2 for value in terms.values()) + reset ** 2))
+        pairs[label] = float(np.sqrt(sum(value ** 2 for value in terms.values()) + reset ** 2 + sampling ** 2))
         lines += [f"{key}_{label}_uv = {value:.2f}" for key, value in terms.items()]
         lines += [f"pair_{label}_uv = {pairs[label]:.2f}", f"dark_{label}_uv = 500.00"]
-    lines += [f"reset_uv = {reset:.2f}", f"noise_uv = {max(pairs.values()):.2f}",
+    lines += [f"reset_uv = {reset:.2f}", f"sampling_uv = {sampling:.2f}", f"noise_uv = {max(pairs.values()):.2f}",
               "note: noise_uv is an estimate"]
     return "\n".join(lines) + "\n"
 
@@ -143,8 +146,9 @@ def test_noise_terms_follow_the_larger_pair(tmp_path, order):
     path.write_text(noise_post(first, second, 70.0))
     terms, total, label = plots.noise_terms(plots.read_figures(path), path)
     assert label == ("5us" if order == "5us_larger" else "1ms")
-    assert terms == pytest.approx({**TERMS_LARGE, "reset": 70.0}, abs=0.01)
-    assert total == pytest.approx(np.sqrt(sum(v ** 2 for v in TERMS_LARGE.values()) + 70.0 ** 2), abs=0.01)
+    assert terms == pytest.approx({**TERMS_LARGE, "reset": 70.0, "sampling": SAMPLING}, abs=0.01)
+    assert total == pytest.approx(np.sqrt(sum(v ** 2 for v in TERMS_LARGE.values()) + 70.0 ** 2 + SAMPLING ** 2),
+                                  abs=0.01)
 
 
 def test_run_reads_corner_range_and_source(tmp_path):

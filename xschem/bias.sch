@@ -153,30 +153,30 @@ C {lab_pin.sym} 1220 2370 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1180 2400 0 0 {name=l110 lab=sleep}
 C {lab_pin.sym} 1220 2430 0 1 {name=l111 lab=wake_timer}
 C {lab_pin.sym} 1220 2400 0 1 {name=l112 lab=vdd}
-T {wake timer: weak pull-up charges the gate capacitor in about 50 ns} 1260 2440 0 0 0.2 0.2 {}
+T {wake timer: weak pull-up charges the gate capacitor} 1260 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 2400 0 0 {name=MDLN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 2370 0 1 {name=l113 lab=wake_timer}
 C {lab_pin.sym} 2380 2400 0 0 {name=l114 lab=sleep}
 C {lab_pin.sym} 2420 2430 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 2420 2400 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MDLC L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MDLC L=4 W=4 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} -20 2700 0 0 {name=l118 lab=wake_timer}
 C {lab_pin.sym} 20 2730 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 20 2700 0 1 {name=l120 lab=vss}
-T {timer capacitor, 4/4 gate} 60 2740 0 0 0.2 0.2 {}
+T {timer capacitor, three 4/4 gates: one gate ended the boost before vbn and its 6 pF filter were halfway up} 60 2740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2700 0 0 {name=MBA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2670 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 1180 2700 0 0 {name=l122 lab=sleep}
 C {lab_pin.sym} 1220 2730 0 1 {name=l123 lab=boost_src}
 C {lab_pin.sym} 1220 2700 0 1 {name=l124 lab=vdd}
 T {boost is off asleep} 1260 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 2700 0 0 {name=MBB L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2700 0 0 {name=MBB L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 2670 0 1 {name=l125 lab=boost_src}
 C {lab_pin.sym} 2380 2700 0 0 {name=l126 lab=wake_timer}
 C {lab_pin.sym} 2420 2730 0 1 {name=l127 lab=vbn}
 C {lab_pin.sym} 2420 2700 0 1 {name=l128 lab=vdd}
-T {boost charges vbn until the timer rises} 2460 2740 0 0 0.2 0.2 {}
+T {boost charges vbn until the timer rises. W=4 lands vbn within 2 mV of its level at ff_hot; at ss_cold it stops about 0.2 V short and the diodes finish. Wider overshoots at ff_hot} 2460 2740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MDECAPN L=10 W=24 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} -20 3000 0 0 {name=l130 lab=vbn}

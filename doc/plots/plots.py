@@ -26,8 +26,9 @@ VALID_FALL = 1.5 * PERIOD
 FINAL_LEAD = 2e-9
 LINES = [f"line{pixel}" for pixel in range(16)]
 RANGES = {1: "high range", 0: "low range"}
-NOISE_TERMS = [("sampled", "sampled"), ("held", "held"), ("vref", "vref"), ("bias", "bias (vbn)"),
-               ("reset", "Cf reset")]
+NOISE_TERMS = [("sampling", "sampling"), ("sampled", "lines"), ("held", "held"), ("vref", "vref"),
+               ("bias", "bias (vbn)"), ("reset", "Cf reset")]
+FORMULA_TERMS = ["sampling", "reset"]
 NOISE_LIMIT_UV = 250
 FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 RUN_LINE = re.compile(r"^\* run at (\w+), ([\d.]+) V, (-?[\d.]+) C$")
@@ -199,10 +200,10 @@ def settling(raw):
 def wake_events(raw, tolerance=0.5e-3):
     """For each release of power_down: the release, its first valid fall and the end of the
     first transfer within `tolerance` of the reference readout, as measure.wake finds it."""
-    time, vectors = read_raw(raw, ["vout", "vout_reference", "transfer", "power_down"])
+    time, vectors = read_raw(raw, ["vout", "vout_reference", "transfer", "power_down", "busy"])
     events = []
     try:
-        for release, transfers in woken_transfers(time, vectors["transfer"], vectors["power_down"]):
+        for release, transfers in woken_transfers(time, vectors["transfer"], vectors["power_down"], vectors["busy"]):
             woken = None
             for rise, fall in transfers:
                 if fall is None:
@@ -228,8 +229,8 @@ def noise_terms(values, path):
     if len(chosen) != 1:
         raise PlotError(f"{path}: noise_uv matches {len(chosen)} pair spacings")
     label = chosen[0]
-    terms = {key: figure_of(values, f"{key}_{label}_uv", path) for key, _ in NOISE_TERMS if key != "reset"}
-    terms["reset"] = figure_of(values, "reset_uv", path)
+    terms = {key: figure_of(values, f"{key}_{label}_uv", path) for key, _ in NOISE_TERMS if key not in FORMULA_TERMS}
+    terms.update({key: figure_of(values, f"{key}_uv", path) for key in FORMULA_TERMS})
     # The terms are independent and add in power
     summed = np.sqrt(sum(value ** 2 for value in terms.values()))
     if abs(summed - worst) > 0.01 * worst:
@@ -244,8 +245,8 @@ def agree(name, ours, printed, tolerance, unit):
 
 # Drawing
 
-def new_figure(rows=1, columns=1, **options):
-    figure, axes = plt.subplots(rows, columns, figsize=(WIDTH, HEIGHT), dpi=DPI, **options)
+def new_figure(rows=1, columns=1, height=HEIGHT, **options):
+    figure, axes = plt.subplots(rows, columns, figsize=(WIDTH, height), dpi=DPI, **options)
     return figure, axes
 
 
@@ -323,19 +324,34 @@ def plot_settle(folder):
            f"signoff sim settle, {table[0].conditions()}, both ranges; {table[0].source}", "settle.png")]
 
 
+def release_names(values, count, path):
+    """The releases' names as measure.wake printed them, one NAME_ns figure each in time order."""
+    names = [name[:-3] for name in values if name.endswith("_ns") and name != "wake_ns"]
+    if len(names) != count:
+        raise PlotError(f"{path} names {len(names)} releases where the run has {count}")
+    return names
+
+
 def plot_wake(folder):
     found = runs(folder, "wake")
     if len(found) != 1:
         raise PlotError(f"{len(found)} runs of the wake bench, not one")
     run = found[0]
     time, vectors, events = wake_events(run.folder / "wake.raw")
-    if len(events) != 2:
-        raise PlotError(f"{run.folder}: {len(events)} releases of power_down, not WAKE and RESUME")
+    if len(events) not in (2, 4):
+        raise PlotError(f"{run.folder}: {len(events)} releases of power_down, not two or four")
+    values = run.figures()
+    names = release_names(values, len(events), run.folder / "post.log")
     worst = max(woken - release for release, _, woken in events)
-    agree("wake", 1e9 * worst, figure_of(run.figures(), "wake_ns", run.folder / "post.log"), 1e-2, "ns")
+    agree("wake", 1e9 * worst, figure_of(values, "wake_ns", run.folder / "post.log"), 1e-2, "ns")
+    for (release, _, woken), name in zip(events, names):
+        agree(f"{name}_ns", 1e9 * (woken - release), figure_of(values, f"{name}_ns", run.folder / "post.log"),
+              1e-2, "ns")
 
-    figure, panels = new_figure(1, 2, sharey=True)
-    for axes, (release, first_valid, woken), name in zip(panels, events, ["into WAKE", "into RESUME"]):
+    rows = len(events) // 2
+    figure, panels = new_figure(rows, 2, height=HEIGHT * (1 + 0.6 * (rows - 1)), sharey=True, sharex=True,
+                                squeeze=False)
+    for axes, (release, first_valid, woken), name in zip(panels.flat, events, names):
         since = time - release
         shown = (since > -100e-9) & (since < 1300e-9)
         axes.plot(1e9 * since[shown], vectors["vout"][shown], color=BLACK, linewidth=1, label="woken readout")
@@ -346,11 +362,13 @@ def plot_wake(folder):
                   fontsize=7)
         axes.plot([1e9 * (woken - release)], [np.interp(woken, time, vectors["vout"])], marker="o", markersize=5,
                   markerfacecolor="none", color=BLACK, linestyle="none", label="first settled transfer")
-        axes.set_title(f"release {name}, settled after {1e9 * (woken - release):.0f} ns", fontsize=8)
-        axes.set_xlabel("time from the release of power_down, ns", fontsize=8)
+        axes.set_title(f"{name.replace('_', ', ')}: settled after {1e9 * (woken - release):.0f} ns", fontsize=8)
         style(axes)
-    panels[0].set_ylabel("vout, V", fontsize=9)
-    panels[0].legend(fontsize=7, loc="center right")
+    for axes in panels[-1]:
+        axes.set_xlabel("time from the release of power_down, ns", fontsize=8)
+    for axes in panels[:, 0]:
+        axes.set_ylabel("vout, V", fontsize=9)
+    panels[0, 0].legend(fontsize=7, loc="center right")
     return [finish(figure, "Wake from power-down, low range",
            f"signoff sim wake, {run.where()}; {run.source}", "wake.png")]
 
