@@ -50,7 +50,7 @@ model/parameters_tt.txt, which ``make model-parameters`` wrote from the model be
 at tt (1.8 V, 27 C, OTA and capacitor array extracted, the other blocks from schematics). That
 file is noiseless for the bench's comparison with the transistors; the scene switches the
 model's sampled noise on (NOISE_ON = 1, seed 1), so every held value carries the noise that the
-bench's .noise runs gave (112 uV rms for one held value in the high range). The pairs also carry the model's
+bench's .noise runs gave (118 uV rms for one held value in the high range). The pairs also carry the model's
 pedestal, the branch polynomial and the lines' lag, which is why the worst pair differs from
 GAIN_HIGH times the selected swings by 1.3 mV.
 
@@ -60,7 +60,7 @@ GAIN_HIGH times the selected swings by 1.3 mV.
    * - Figure
      - Value
    * - PSNR, peak 400 mV
-     - 29.45 dB
+     - 29.35 dB
    * - largest swing
      - 280.4 mV
    * - brightest photocurrent
@@ -68,9 +68,9 @@ GAIN_HIGH times the selected swings by 1.3 mV.
    * - pair span
      - 7750 ns
    * - worst pair against GAIN_HIGH times Phi times the swings
-     - 1.32 mV
+     - 1.34 mV
    * - run time, one core
-     - 89 s
+     - 40 s
 
 An earlier run of the same scene on the model's ideal defaults (no noise, no nonlinearity, a
 nominal 40 mV/fC) gave 29.94 dB, so nearly all of the loss is the reconstruction's own at ratio

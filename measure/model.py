@@ -20,6 +20,10 @@ LINES = [f"line{pixel}" for pixel in range(PIXELS)]
 SEGMENT_MEASUREMENTS = 6
 TRANSFER_MEASUREMENTS = 10
 RANGES = (("high", 1), ("low", 0))
+SEGMENTS = {name: f"benches/model/segment_{name}.sp" for name, _ in RANGES}
+
+# Each segment's held output must cover at least half of the range's 0.4 V span
+SWING_LEAST = 0.2
 
 # Wake: vref within this of its final level, as the settling row's error
 WAKE_BAND = 0.5e-3
@@ -54,11 +58,42 @@ def expand(path):
     return lines
 
 
-def simulate(folder, deck, header, netlist, parameters=()):
-    """Run one deck in `folder` with one thread; a failed run or a missing raw file stops the bench."""
+# ngspice lowers the case of the whole deck, sim_args included, so a logic file named by its
+# absolute path is lost in a checkout under a folder with capitals. We link each one into the
+# run folder under a lowercase name instead.
+SIM_ARGS = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")', re.IGNORECASE)
+
+
+def link_cosim(text, folder):
+    """The deck with each co-simulated file linked into `folder` and named from there."""
+    links = []
+
+    def link(match):
+        target = Path(match.group(2))
+        if not target.is_absolute():
+            target = ROOT / target
+        if not target.is_file():
+            raise MeasureError(f"no logic at {target}; build it first (make logic)")
+        place = folder / f"cosim{len(links)}{target.suffix.lower()}"
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        links.append(place)
+        return f"{match.group(1)}./{place.name}{match.group(3)}"
+
+    return SIM_ARGS.sub(link, text)
+
+
+def prepare(folder, deck, header, netlist, parameters=()):
+    """Write the run folder of one deck: its .spiceinit, run.sp and links."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "run.sp").write_text(deck_text(deck, header, netlist, parameters))
+    (folder / "run.sp").write_text(link_cosim(deck_text(deck, header, netlist, parameters), folder))
+    return folder
+
+
+def simulate(folder, deck, header, netlist, parameters=()):
+    """Run one deck in `folder` with one thread; a failed run or a missing raw file stops the bench."""
+    prepare(folder, deck, header, netlist, parameters)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -111,6 +146,18 @@ def seed_of(deck):
     if sorted(bits) != list(range(16)):
         raise MeasureError(f"{deck} does not hold all sixteen seed bits steady")
     return sum(1 << bit for bit, high in bits.items() if high)
+
+
+def range_of(deck):
+    """The range that the deck's vrange source holds: 1 for high, 0 for low."""
+    levels = []
+    for line in (ROOT / deck).read_text().splitlines():
+        match = re.match(r"^vrange\s+range_src\s+0\s+(\S+)\s*$", line)
+        if match:
+            levels.append(match.group(1))
+    if len(levels) != 1 or levels[0] not in ("{vdd}", "0"):
+        raise MeasureError(f"{deck} does not hold range_high steady at {{vdd}} or 0")
+    return 1 if levels[0] == "{vdd}" else 0
 
 
 # Fits
@@ -276,12 +323,7 @@ def model_segment(folder, parameters, deck):
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
 
-    range_high = 0
-    for line in (ROOT / deck).read_text().splitlines():
-        match = re.match(r"^vrange\s+range_src\s+0\s+(\S+)\s*$", line)
-        if match:
-            range_high = 1 if match.group(1) == "{vdd}" else 0
-    pins = [f"+photocurrents={folder / 'photocurrents.txt'}", f"+seed={seed_of(deck):04x}", f"+range={range_high}"]
+    pins = [f"+photocurrents={folder / 'photocurrents.txt'}", f"+seed={seed_of(deck):04x}", f"+range={range_of(deck)}"]
     for name, plusarg in (("release", "release"), ("start_rise", "start"), ("start_fall", "start_end"), ("stop", "stop")):
         pins.append(f"+{plusarg}={deck_parameter(deck, name) * 1e9:.3f}")
     done = subprocess.run(["vvp", "-n", str(folder / "segment.vvp"), *pins], capture_output=True, text=True)
@@ -298,6 +340,17 @@ def model_segment(folder, parameters, deck):
     return held
 
 
+def swing(held, name):
+    """How far the held output moves over a segment; a segment that covers too little of its
+    range cannot stand for it."""
+    levels = [level for _, level in held]
+    moved = max(levels) - min(levels)
+    if moved < SWING_LEAST:
+        raise MeasureError(f"the held output moves only {moved * 1e3:.1f} mV in the {name} range's segment, "
+                           f"not the {SWING_LEAST * 1e3:.0f} mV it must cover")
+    return moved
+
+
 def compare(transistors, model):
     """Worst distance of the model's held values from the transistors', measurement by measurement."""
     if len(transistors) != SEGMENT_MEASUREMENTS or len(model) != SEGMENT_MEASUREMENTS:
@@ -309,6 +362,24 @@ def compare(transistors, model):
             raise MeasureError(f"valid falls at {edges.ns(time)} in the transistors and {edges.ns(model_time)} in the model")
         worst = max(worst, abs(model_level - level))
     return worst
+
+
+def segments(folder, parameters):
+    """Each range's segment on the model against the transistors' run: worst error and swing."""
+    agreement = {}
+    for name, high in RANGES:
+        deck = SEGMENTS[name]
+        if range_of(deck) != high:
+            raise MeasureError(f"{deck} does not run the {name} range")
+        transistors = transistor_segment(folder / f"segment_{name}" / "segment.raw")
+        model = model_segment(folder / f"segment_{name}_model", parameters, deck)
+        table = ["k  transistors_v  model_v  difference_mv"]
+        for k, ((_, level), (_, model_level)) in enumerate(zip(transistors, model)):
+            table.append(f"{k}  {level:.6f}  {model_level:.6f}  {(model_level - level) * 1e3:+.4f}")
+        (folder / f"segment_{name}.txt").write_text("\n".join(table) + "\n")
+        error = compare(transistors, model)
+        agreement[name] = (error, swing(transistors, name))
+    return agreement
 
 
 # Bench
@@ -337,12 +408,11 @@ def measure(args):
             raise MeasureError(f"no file at {path}")
     lines = []
 
-    # Block runs and the transistors' segment: they share nothing until the fits, so they run
-    # side by side (--jobs)
+    # Block runs and the transistors' segments: they share nothing until the fits, so they run
+    # side by side (--jobs), the segments first as the longest
     transfer_deck = "benches/model/transfer.sp"
-    segment_deck = "benches/model/segment.sp"
-    runs = {f"transfer_{name}": (transfer_deck, [("range_high", high)]) for name, high in RANGES}
-    runs["segment"] = (segment_deck, [])
+    runs = {f"segment_{name}": (deck, []) for name, deck in SEGMENTS.items()}
+    runs.update({f"transfer_{name}": (transfer_deck, [("range_high", high)]) for name, high in RANGES})
     if not args.no_noise:
         runs.update({f"noise_{name}": ("benches/noise.sp", [("range_high", high)]) for name, high in RANGES})
     runs["wake"] = ("benches/model/wake.sp", [])
@@ -391,16 +461,13 @@ def measure(args):
         f"copies the tt run's file into model/) from block runs at corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
         f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C; OTA and capacitor array extracted"])
 
-    # the segment on transistors and on the model, noiseless as the transistors' transient is
-    transistors = transistor_segment(folder / "segment" / "segment.raw")
-    model = model_segment(folder / "segment_model", parameters, segment_deck)
-    table = ["k  transistors_v  model_v  difference_mv"]
-    for k, ((_, level), (_, model_level)) in enumerate(zip(transistors, model)):
-        table.append(f"{k}  {level:.6f}  {model_level:.6f}  {(model_level - level) * 1e3:+.4f}")
-    (folder / "segment.txt").write_text("\n".join(table) + "\n")
-    error = compare(transistors, model)
+    # the segments on transistors and on the model, noiseless as the transistors' transient is
+    agreement = segments(folder, parameters)
 
-    lines.append(figure("error_mv", error * 1e3))
+    lines.append(figure("error_mv", max(error for error, _ in agreement.values()) * 1e3))
+    for name, (error, moved) in agreement.items():
+        lines.append(figure(f"error_{name}_mv", error * 1e3))
+        lines.append(figure(f"swing_{name}_mv", moved * 1e3, 1))
     lines.append(figure("gain_high", parameters["GAIN_HIGH"], 6))
     lines.append(figure("gain_low", parameters["GAIN_LOW"], 6))
     lines.append(figure("pedestal_high_mv", parameters["PEDESTAL_HIGH"] * 1e3))

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// The model bench's segment: the host pins of benches/model/segment.sp, the sequencer's RTL
+// The model bench's segment: the host pins of a segment deck in benches/model/, the sequencer's RTL
 // and the model, printing vout as valid falls
 module segment_harness;
 

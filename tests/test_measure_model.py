@@ -1,6 +1,8 @@
 """Tests of the model bench's fits, its segment comparison and the model's parameter files."""
 
 import math
+import re
+import shutil
 import subprocess
 
 import numpy as np
@@ -133,6 +135,18 @@ def test_compare_refuses_a_missing_measurement():
         model.compare(held([1.0] * 6), held([1.0] * 5))
 
 
+def test_swing_is_the_span_of_the_held_values_in_either_order():
+    falling = held([1.004, 0.976, 0.913, 0.907, 0.842, 0.736])
+    rising = held([0.736, 0.842, 0.907, 0.913, 0.976, 1.004])
+    assert model.swing(falling, "high") == pytest.approx(0.268)
+    assert model.swing(rising, "high") == pytest.approx(0.268)
+
+
+def test_swing_under_half_the_range_fails():
+    with pytest.raises(MeasureError, match="only 110.0 mV in the low"):
+        model.swing(held([1.0, 0.98, 0.95, 0.93, 0.91, 0.89]), "low")
+
+
 def test_compare_refuses_misaligned_valid_falls():
     with pytest.raises(MeasureError, match="valid falls"):
         model.compare(held([1.0] * 6), held([1.0] * 6, start=1.7e-6))
@@ -148,13 +162,47 @@ def test_spice_numbers():
         model.spice_number("2.3 nA")
 
 
-def test_segment_deck_reads_its_light_seed_and_times():
-    deck = "benches/model/segment.sp"
+@pytest.mark.parametrize("name, high, seed, brightest", [("high", 1, 0x3F56, 4.992e-9), ("low", 0, 0xC25F, 2.447e-9)])
+def test_segment_decks_read_their_light_seed_range_and_times(name, high, seed, brightest):
+    deck = model.SEGMENTS[name]
     currents = model.photocurrents(deck)
     assert len(currents) == 16
-    assert max(currents) == pytest.approx(2.3e-9)
-    assert model.seed_of(deck) == 0x1D2B
+    assert max(currents) == pytest.approx(brightest)
+    # nearly even light, so that every line nears full scale
+    assert min(currents) > 0.85 * max(currents)
+    assert model.seed_of(deck) == seed
+    assert model.range_of(deck) == high
     assert model.deck_parameter(deck, "release") == pytest.approx(500e-9)
+
+
+def other_decks():
+    return [path for path in sorted((ROOT / "benches").glob("**/*.sp"))
+            if path.relative_to(ROOT).as_posix() not in model.SEGMENTS.values()]
+
+
+@pytest.mark.parametrize("name", ["high", "low"])
+def test_segment_seed_and_light_are_held_out(name):
+    deck = model.SEGMENTS[name]
+    seed = f"{model.seed_of(deck):04x}"
+    currents = {f"{value:.4e}" for value in model.photocurrents(deck)}
+    for path in other_decks() + sorted((ROOT / "measure").glob("*.py")):
+        assert seed not in path.read_text().lower(), f"{path} uses the seed of {deck}"
+    for path in other_decks():
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if len(words) == 4 and words[0].lower().startswith("iphoto") and not words[3].startswith("{"):
+                assert f"{model.spice_number(words[3]):.4e}" not in currents, f"{path}: {line}"
+    other = "low" if name == "high" else "high"
+    assert model.seed_of(deck) != model.seed_of(model.SEGMENTS[other])
+
+
+def test_deck_without_a_steady_range_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "benches" / "short.sp"
+    deck.parent.mkdir()
+    deck.write_text("short\nvrange range_src 0 pwl(0 0 1u {vdd})\n.end\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(MeasureError, match="range_high steady"):
+        model.range_of("benches/short.sp")
 
 
 def test_deck_missing_a_photocurrent_fails(tmp_path, monkeypatch):
@@ -164,6 +212,45 @@ def test_deck_missing_a_photocurrent_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "ROOT", tmp_path)
     with pytest.raises(MeasureError, match="each of the 16"):
         model.photocurrents("benches/short.sp")
+
+
+# Logic through d_cosim
+
+def checkout_with_capitals(tmp_path):
+    """The decks, levels and a stand-in logic file under a folder whose name has capitals."""
+    root = tmp_path / "Checkout"
+    for folder in ("spice", "benches"):
+        shutil.copytree(ROOT / folder, root / folder)
+    logic = root / "build" / "logic" / "lucentblock_logic.vvp"
+    logic.parent.mkdir(parents=True)
+    logic.write_text("#! vvp\n")
+    corner = root / "build" / "Corner"
+    corner.mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (corner / name).write_text("* stand-in\n")
+    return root, logic, corner
+
+
+@pytest.mark.parametrize("name", ["high", "low"])
+def test_logic_reaches_ngspice_by_a_lowercase_link(tmp_path, monkeypatch, name):
+    root, logic, corner = checkout_with_capitals(tmp_path)
+    monkeypatch.setattr(model, "ROOT", root)
+    folder = model.prepare(root / "Run" / f"segment_{name}", model.SEGMENTS[name],
+                           corner / "header.spice", corner / "cells.spice")
+    # ngspice lowers the case of every line, so read the deck as it does
+    deck = (folder / "run.sp").read_text().lower()
+    paths = re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', deck)
+    assert paths == ["./cosim0.vvp"]
+    assert (folder / paths[0]).resolve() == logic.resolve()
+
+
+def test_logic_that_is_not_built_fails(tmp_path, monkeypatch):
+    root, logic, corner = checkout_with_capitals(tmp_path)
+    logic.unlink()
+    monkeypatch.setattr(model, "ROOT", root)
+    with pytest.raises(MeasureError, match="no logic"):
+        model.prepare(root / "Run" / "segment_high", model.SEGMENTS["high"],
+                      corner / "header.spice", corner / "cells.spice")
 
 
 # Parameter files
