@@ -61,8 +61,9 @@ OTA and bias
   65 dB and 200 MHz at tt. The DC gain stays under 66 dB at some corners.
 * With 3 pF of load the OTA's noise in the low range was 141 uV. It is now designed for 6.2 pF
   of extra output load, carried by the feedback cell, which brings it to about 95 uV.
-* The bias lines first took 255 ns to wake. 20 uA branches and a timed boost on vbn bring all
-  four lines within 1% in about 130 ns.
+* The bias lines first took 255 ns to wake. 20 uA branches and a timed boost on vbn brought all
+  four lines within 1% in about 130 ns, until the 6 pF filter on vbn (Noise of the pair) made
+  the boost too short (Wake from the asleep operating point).
 * Without Cf across the reset switch, the reset loop keeps only 44 degrees at ss_cold. Cf_a is
   always across it.
 
@@ -229,7 +230,7 @@ extracted):
        0.34 mV (high); phase margin 69.4 deg at ff_hot; wake 788 ns at ss_cold; active power
        1.33 mW at tt; the planted reference fault still gives 5.2 to 7.3 mV
 
-The kept design meets the row by 1.1 uV, which is thin. Its larger vref capacitor wakes more
+On that estimate the kept design met the row by 1.1 uV. Its larger vref capacitor wakes more
 slowly: the model bench's wake run now puts vref within 0.5 mV 655 ns after the release at tt
 (139 ns before), which is still before the first sample ends, and the first measurement of the
 model's segment is the one furthest from the transistors (0.39 mV at tt). The wake run carries
@@ -238,6 +239,78 @@ the whole analog top with its phases idle, so that vref has the integrator's own
 reset (122 uV) and the switches' kT/C (about 104 uV of the sampled term) follow from Cs and
 Cf, and the OTA's share of the held term falls only with more load, which the OTA's slew and
 the settling row do not allow without more OTA current.
+
+That estimate still read about 25 uV low, in the sampled term. Bottom-plate sampling freezes
+kT times the capacitance of the plate node that opens first, whatever the switches, and the
+kit's MOS switches give less than kT/C in ``.noise``, so the branch switches' 108 uV (MTOPP
+and MBOTREF) stood for about 150 uV. The held output's gain was also the literal 100f/Cf,
+where the circuit's Cs is 104.6 fF. The noise bench now measures both in the state just after
+phi1e opens, with phi1e_b held high through a resistor that is open in every other analysis.
+An ``.ac`` current into one bottom plate gives the plate node (123.8 fF at tt, 70 C: Cs, the
+plate's parasitic, the junctions of MBOTREF, MBOTVG and MBOTDUM, and MBOTDUM's channel), and
+a current into the top plate gives Cs as the share of the top plate's swing that reaches the
+floating bottom plate. measure.noise adds 2 x 16 kT C_plate / Cf^2 in power and leaves the
+sampling switches (MTOPP, MTOPN, MBOTREF, MBOTDUM) out of the sample's ``.noise`` sum, as the
+Cf reset switch already was. The probe also takes the plates' own parasitic charge from the
+sample, and the summing node's Cp as the reset opens in place of the larger Cp of the
+transfer. A slow vref step then gives -1.0993 at the output against -1.0996 from the measured
+capacitances (the dummy's channel is on the plate node in the sample only, so the two Cp
+differ by more than the plates' parasitic). The known-answer test puts sixteen 120 fF plate
+nodes into 800 fF at 300 K and expects 157.6 uV.
+
+On this estimate the kept design reads 275.6 uV in the low range at tt, 70 C (256.3 uV at
+27 C, 179.4 uV in the high range; ``signoff sim signoff/lucentblock.toml noise``, OTA and
+capacitor array extracted). The terms are the sampling 162.3 uV, held 136.9 uV (the OTA's
+input pair first), Cf reset 121.6 uV, lines 82.9 uV, vref 78.7 uV and vbn 55.1 uV. The
+sampling and the Cf reset alone give 202.8 uV, which leaves 146 uV for the rest where they
+now add to 187 uV. Three attempts were aimed at the OTA's held term, the largest of those.
+Each was run by editing copies of the runs' netlists, so the figures are from the bench decks
+of the kept design with that one change. Noise and settling are the low range (settling at
+ss, 1.62 V, 70 C, 0.084 mV for the kept design on the OTA's schematic), the phase margin is
+the worst of the twelve loop runs (70.7 deg on the schematic, in the reset loop at ss_cold),
+and power is the analog supply at tt (1.325 mW on the schematic) plus the logic's 0.060 mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Noise, uV
+     - Settling, mV
+     - Outcome
+   * - 8
+     - OTA load 8 units to 10, 12 and 16 (extracted OTA)
+     - 269.5, -, 258.8
+     - 1.24, 3.73, 13.2
+     - The OTA slews longer on the larger load. Phase margin 72.6 deg with 10 units, power
+       unchanged. Dropped: even two units miss the settling row.
+   * - 9
+     - OTA folding pfets and mirror nfets at L = 2 um (the bias diode of vbp as well), same
+       currents, lower gm (OTA schematic)
+     - 271.3 against 277.0
+     - 0.40
+     - Phase margin 67.2 deg, power 1.319 + 0.060 mW. Dropped: 6 uV for most of the
+       settling margin, and the drawn OTA would have to be redrawn.
+   * - 10
+     - The power left spent on the OTA: every OTA width 12.5% wider, with 9, 10 and 11 load
+       units (OTA schematic)
+     - 275.0, 272.2, 269.8 against 277.0
+     - 0.067, 0.44, 1.04
+     - With 10 units: phase margin 70.5 deg, power 1.413 + 0.060 = 1.473 mW of 1.5. Dropped:
+       5 uV for the whole power margin.
+
+Wake was not run for these attempts. Each was dropped on its noise, settling or power before
+it, and none changes vref, vbn or the bias block that the wake bench exercises.
+
+The row stays in signoff/pending with 275.6 uV. For a one-pole OTA the held term is about
+kT/(beta C_load) times the OTA's noise factor, with beta = 0.28 in the low range, fixed by Cs
+and Cf. Cutting it to the 73 uV that the row would need with the other terms as they are asks
+about 3.6 times the load, so 3.6 times the OTA's 0.86 mW within the same settling time, about
+2.2 mW more than the power row allows. Running the OTA at full current only in transfer and the first
+half of hold, and at a third of it in sample, could fund about 1.5 times the transfer current
+within the power row. That takes the held term to about 110 uV and the pair to about 263 uV,
+still over the row, and it puts the OTA's bias lines on a per-phase swing inside every
+measurement.
 
 Reset pfet leakage at the fast, hot corner
 ------------------------------------------
@@ -254,17 +327,58 @@ the leakage then differs, and the level never comes back. The reset pfet is now 
 which leaks 0.3 pA. The resumed transfers then come within 0.11 mV of the other readout at
 ss_cold and ff_hot, and the first transfer after WAKE within 0.26 mV.
 
-Wake bench time
----------------
+Wake from the asleep operating point
+------------------------------------
 
-The wake bench carries two whole readouts, and each time point cost about 38 ms. With 6 us
-sleeps it took 14 minutes a corner, because the free-running clock keeps the time step short
-while asleep too. It now sleeps 2.6 us before WAKE and 2.6 us inside INTEGRATE before RESUME,
-and ends three transfers into the signal pass, 11.4 us in all. A first version slept 0.1 us
-after the logic's reset was released, while the reset synchronizer, which runs on the gated
-clock, was still counting, and the wake read 937.7 ns at every corner in a whole sign-off run.
-The first sleep now starts 0.5 us after the release, which also moves the release's phase to
-the clock, and the next run read 787.7 ns at every corner. We have not run the two apart.
+The wake bench first released power_down once into WAKE and once into RESUME, each after 2.6 us
+asleep, 36 ns before a rising clock edge. A sleep that short leaves vref and the bias lines
+near their awake levels, while a long one lets them drift to their DC asleep levels (vref at
+1.50 V at tt, 1.27 V at ss_cold and 1.73 V at ff_hot, set by leakage with no bias current), and
+a release just before an edge gives the least time before the first sample. The bench now
+starts from the asleep operating point and releases four times, 1 ns before an edge (earliest)
+and 0.5 ns after one (latest, the synchronizers then wait almost a period), into WAKE and into
+RESUME, with chgtol=1e-15. During each later sleep a bench element ties vref and the four bias
+lines to the levels that the deck's asleep operating point gave, in place of the milliseconds
+of sleep that would take them there. The readout that never sleeps also starts asleep and wakes
+at 50 ns, because its pixels' select switches must close on diodes charged as the other
+readout's are; without that, the first release read about 0.5 mV off for the whole pass.
+measure.wake counts only transfers that rise while busy is high, since the sequencer finishes
+the clocks of a pass that a sleep froze before it acts on the sleep, and it prints vref's
+error at the phi1e fall that starts each woken transfer.
+
+On that bench the design still met the row at tt, but vref was 0.73 mV off at the first sample
+after an earliest release and the first transfer missed by up to 0.37 mV. vref was not the
+cause. vbn was still about 320 mV low 100 ns after the release, and its last stretch settled
+with a time constant near 80 ns: the boost that once woke the bias lines in 130 ns ended
+before vbn and its 6 pF filter were halfway up, and vref follows vbn through the replica's
+sinks. Holding vref low asleep would not help, because its followers lift it again while vbn is
+low. Three changes to the boost were run on a short deck of the analog top released from its
+asleep operating point against a copy that stays awake, each timed to vref's last exit from
+0.5 mV of the awake copy (655 ns at tt, 652 ns at ss_cold and 655 ns at ff_hot before):
+
+* A boost pfet twice as wide (W=4) and a timer capacitor three times larger: 326 ns at ff_hot
+  and 585 ns at ss_cold. This is kept.
+* During the timer, vbn split from its diodes and driven by a matched follower, with a level
+  shift in the iref path: 234 ns at ff_hot, but at tt and ss_cold the awake readout's vbn
+  latched at 1.56 to 1.64 V, because the shift needs the iref pin about 0.8 V above vbn, which
+  1.62 V cannot give. Dropped.
+* A boost pfet four times as wide with the larger timer: vbn overshot by 60 mV at ff_hot and
+  vref undershot by 13 mV (486 ns), and ss_cold gave 558 ns. A timed boost cannot suit both
+  corners. Dropped.
+
+With the kept boost the bench reads 875.46 ns at every corner, the first transfer after the
+latest release, and the first transfers miss by at most 0.25 mV. vref is within 0.27 mV at the
+first sample (``signoff sim signoff/lucentblock.toml wake`` at each corner). Settling at ss,
+1.62 V, 70 C (0.076 and 0.339 mV), power at tt (1.329 mW active, 0.0098 uA asleep) and the
+frame at tt (0.564 mV) are as before, and the stretch row's sleep current at ff_hot is
+0.998 uA. The tighter chgtol doubles the bench's time points (12.9k against 6.6k), and its
+runs take about twice the CPU time (Sign-off time).
+
+The bench's time was also a failure once. With two whole readouts, each time point cost about
+38 ms, and 6 us sleeps took 14 minutes a corner, because the free-running clock keeps the time
+step short while asleep too. A version that slept 0.1 us after the logic's reset was released,
+while the reset synchronizer was still counting, read 937.7 ns at every corner. The logic's
+reset is now released awake at 0.3 us, and the first sleep comes about 0.2 us after it.
 
 Capacitor array: Cf_a coupled to Cf_b
 -------------------------------------
@@ -625,6 +739,24 @@ now set chgtol=1e-15, whose held values in the transfer run stay within 0.2 mV o
 gives 0.25 mV in about 5 CPU-minutes. The other benches keep the
 default tolerance and were not run again with a tighter one, so their figures may carry an
 error of up to about 1 mV.
+
+That segment was a low-range reset pass whose held output moved at most 110 mV, so the high
+range's parameters were never run against the transistors, and a GAIN_HIGH 2% off read
+0.39 mV. Each range now has a segment of its own (benches/model/segment_high.sp and
+segment_low.sp, sharing segment_fixture.sp) under bright, nearly even light, 4.50 to 4.99 nA
+in the high range and 2.21 to 2.45 nA in the low, with seeds 0x3F56 and 0xC25F, which no other
+bench uses. The last of the six measurements selects twelve lines, and the held output moves
+230 to 324 mV over a segment. The bench fails if it moves less than 0.2 V, half of the
+range's span, and error_mv is the worse range. With GAIN_HIGH 2% off the bench now reads
+5.51 mV at tt. At tt, ss_cold and ff_hot the two segments read 0.27, 0.24 and 0.47 mV (high)
+and 0.47, 0.52 and 0.57 mV (low) before the reference's wake change below, the worst point in
+each being the first measurement after the release, where vref is still settling.
+
+ngspice lowers the case of the whole deck, the d_cosim line's sim_args included. In a
+checkout under a folder whose name holds capitals, Icarus could not open the logic, and the
+bench stopped on a valid that never rose. measure.model now links each co-simulated file into
+the run folder under a lowercase name, as signoff does for its own decks, and a test expands a
+deck from a root with capitals and checks the path that reaches ngspice.
 
 Flow
 ----

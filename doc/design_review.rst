@@ -200,3 +200,77 @@ more reader then read the plan against the work that follows it.
        which took 27.5 minutes on 8 cores.
      - doc/run_times.rst; the CI run on a clean clone.
 
+
+Review of the drawn core
+------------------------
+
+The landing of the drawn OTA and capacitor array, the model, the sequencer's bench and flow,
+the datasheet and the scene was read from a clean-clone CI run at 5f106d5: its logs, decks,
+post scripts and the two layout scripts, and runs with seeds and light that no bench uses. One
+more reader then checked the plan of the work that follows. Figures below come from the
+schematic with the OTA and capacitor array extracted unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Noise, low range, 70 C: the branch switches' 108 uV in ``.noise`` stood for the kT C
+       that bottom-plate sampling freezes on each plate node, about 150 uV, and the held
+       output's gain was the literal 100f/Cf. The row read 248.9 uV where it is about 275 uV.
+     - A binding row reported met while missed
+     - The noise bench measures the plate node (123.8 fF) and Cs (104.6 fF) in the circuit, in
+       the state just after phi1e opens, and measure.noise adds 2 x 16 kT C_plate / Cf^2 with
+       the sampling switches out of the ``.noise`` sum. Three attempts on the OTA's held term
+       are recorded in the design notes (Noise of the pair); the row stands in
+       signoff/pending at 275.6 uV.
+     - measure.noise known-answer test (157.6 uV for sixteen 120 fF nodes into 800 fF at
+       300 K, 143.9 uV at 100 fF); row noise, pending.
+   * - Wake: one release phase after 2.6 us asleep, short of the asleep levels; vref about
+       0.7 mV off at the first sample after a release just before an edge; default chgtol.
+     - The wake row can fail in use
+     - The bench starts from the asleep operating point and releases at the earliest and
+       latest phases into WAKE and RESUME, with asleep levels held during the later sleeps
+       and chgtol=1e-15, and prints vref's error at each first sample. The bias block's boost
+       on vbn is twice as wide with a timer three times longer, because vbn, not vref's asleep
+       level, was slow.
+     - Row wake at every corner (875.46 ns, vref within 0.27 mV at the first sample).
+   * - Model: one low-range segment whose held output moved 110 mV; a GAIN_HIGH 2% off read
+       0.39 mV.
+     - The model row proved a quarter of its range
+     - A segment in each range under bright, nearly even light with seeds that no other bench
+       uses, each moving the held output more than 0.2 V; error_mv is the worse range.
+     - Row model_agreement; the same perturbation now reads 5.51 mV at tt.
+   * - Plan: vref held on its decoupling capacitor asleep drifts back to its leakage level
+       within about 2 ms at ff_hot, which a DC operating point cannot show.
+     - The repair would pass on the bench and fail in use
+     - vref keeps its leakage-set level asleep, which holds at DC with no bias current, and
+       the wake is shortened through vbn's boost, checked from the DC asleep point.
+     - Row wake at ff_hot from the asleep operating point.
+   * - Plan: noise levers aimed at vref and vbn, which cannot reach the row.
+     - Attempts at the wrong terms
+     - The three attempts aim at the OTA's held term, the largest after the fixed sampling
+       and Cf reset terms, with noise, settling at ss, 1.62 V, 70 C, phase margin and power
+       for each.
+     - Design notes, Noise of the pair, attempts 8 to 10.
+   * - Plan: a 120 CPU-minute cap on CI, which the model's new case and four more drawn cells
+       could not meet without dropping rows.
+     - A cap that cannot be met without dropping rows
+     - 150 CPU-minutes measured as CPU time, with a 2-core estimate under 90 minutes, and the
+       model's signal pass left to the frame bench.
+     - doc/run_times.rst.
+   * - Plan: the branch's dummy drawn as a copy of MBOTVG. At 4 um the pedestal is -85 mV at
+       ff_hot in the low range.
+     - The layout would break LVS or the pedestal
+     - The dummy is to be drawn as the schematic has it, 2.5/0.35, with matched overlap per
+       micron.
+     - Not covered yet: the branch is not drawn.
+   * - The model bench in a checkout under a folder with capitals: ngspice lowers the case of
+       the logic's path and Icarus cannot open it.
+     - The model row fails for many users
+     - measure.model links the logic into each run folder under a lowercase name.
+     - tests/test_measure_model.py expands a deck from a root with capitals and checks the
+       path that reaches ngspice.
