@@ -154,8 +154,9 @@ A frame starts when the host releases power_down after raising start. bias_en ri
 release, and the bias lines and the reference settle while start passes the synchronizer. The
 sequencer enters WAKE on the fourth rising edge after the release, holds pixel_reset high for
 that one clock, and samples measurement 0 on the fifth. The first transfer therefore ends 750
-to 875 ns after the release, depending on its phase to the clock (787.7 ns at every corner in
-the wake bench of the CI run below). The edges in the diagram are numbered from the last one
+to 875 ns after the release, depending on its phase to the clock (751.7 ns after a release
+1 ns before a rising edge and 875.5 ns after one 0.5 ns after an edge, at every corner, in the
+wake bench of the CI run below). The edges in the diagram are numbered from the last one
 before the release.
 
 ::
@@ -184,8 +185,10 @@ Results
 -------
 
 The figures are those of the README (section Results) and come from the last CI run, a
-clean-clone run of ``.ci/run`` at commit 9f80b06, which runs ``signoff run`` on the readout's
-configuration and on the drawn cells' own; the readout's configuration ended in SIGNOFF PASS.
+clean-clone run of ``.ci/run`` at commit 35f780b, which runs ``signoff run`` on the readout's
+configuration and on the drawn cells' own. The readout's configuration ended in SIGNOFF OPEN,
+because the noise row is missed and stands in signoff/pending; the drawn cells' ended in
+SIGNOFF PASS.
 In every transistor bench the OTA and the capacitor array are simulated from their extracted
 layouts (capacitance only) and every other block from its schematic, which the table calls
 "core extracted". The frame, wake, power and model benches also run the sequencer's RTL in
@@ -204,159 +207,163 @@ given.
      - Run
    * - Correlated-pair error of the whole circuit at typical (function_typical)
      - 4 mV
-     - 0.57 mV
+     - 0.56 mV
      - tt
      - core extracted, RTL
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Correlated-pair error of the whole circuit (function)
      - 4 mV
-     - 0.64 mV
+     - 0.65 mV
      - ff_hot
      - core extracted, RTL
-     - CI, 9f80b06
+     - CI, 35f780b
    * - INL after a best-line fit
      - 2 mV
      - 0.66 mV
      - ff_hot, low range
      - core extracted
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Low-range over high-range gain, 20 mismatch samples a corner
      - 1.98 to 2.02
      - 1.9988 to 2.0015
      - every corner
      - core extracted
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Settling error at the end of transfer
      - 0.5 mV
      - 0.17 mV
      - ff_hot, high range
      - core extracted
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Settling error at ss, 1.62 V, 70 C
      - 0.5 mV
      - 0.34 mV
      - high range
      - core extracted
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Output noise of the pair, all pixels selected
      - 250 uV
-     - 248.9 uV
+     - 275.6 uV, missed
      - tt, 70 C, low range
      - core extracted, estimate from .noise plus sampled kT/C
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Wake from power-down to the first settled transfer
      - 1000 ns
-     - 788 ns
+     - 875.46 ns
      - every corner
      - core extracted, RTL
-     - CI, 9f80b06
+     - CI, 35f780b
    * - OTA phase margin
      - 60 deg
      - 68.3 deg
      - ss_cold, low range, reset loop
      - core extracted
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Active power, analog supply
      - 1.5 mW
      - 1.33 mW
      - tt
      - core extracted, RTL
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Powered-down current, analog supply
      - 1 uA
      - 0.01 uA
      - tt
      - core extracted, RTL
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Powered-down current, analog supply (stretch row)
      - 2 uA
      - 1.0 uA
      - ff_hot
      - core extracted, RTL
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Model against the transistors on the held output (model_agreement)
      - 1.2 mV
-     - 0.50 mV
-     - ss_cold
+     - 0.61 mV
+     - ff_hot, low range
      - model against core extracted, RTL
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Failed checks of the sequencer's bench around the model (logic_bench)
      - 0
      - 0
      - 
      - model, RTL
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Outputs unknown after reset in Icarus (logic_reset)
      - 0
      - 0
      - 
      - RTL
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Worst setup slack of the routed sequencer, 5% derate (flow_setup_slack)
      - 0 ns at least
      - 34.3 ns
      - slow and fast corners
      - routed sequencer
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Worst hold slack of the routed sequencer, 5% derate (flow_hold_slack)
      - 0 ns at least
      - 0.23 ns
      - slow and fast corners
      - routed sequencer
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Routing and antenna violations (flow_violations)
      - 0
      - 0
      - 
      - routed sequencer
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Logic power at 8 MHz over a frame (own row)
      - 0.1 mW
      - 0.060 mW
      - typical library
      - routed sequencer
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Logic current asleep, clock running into the gate (own row)
      - 0.3 uA
      - 0.19 uA
      - typical library
      - routed sequencer
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Active power, analog plus logic (goal)
      - 1.5 mW
      - 1.39 mW
      - tt
      - core extracted, routed sequencer
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Powered-down current, analog plus logic (goal)
      - 1 uA
      - 0.20 uA
      - tt
      - core extracted, routed sequencer
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Switch on-resistance, bottom plate to vref, bottom plate to vg, Cf reset
      - 10, 10, 5 kOhm
      - 5.5, 5.5, 2.5 kOhm
      - ss_cold, 0 C
      - schematic
-     - CI, 9f80b06
+     - CI, 35f780b
    * - (Cf_a + Cf_b) / Cf_a of the drawn capacitor array alone
      - 1.98 to 2.02
      - 2.0021 to 2.0033
      - 20 mismatch samples
      - extracted layout
-     - CI, 9f80b06
+     - CI, 35f780b
    * - Phase margin of the drawn OTA alone
      - 60 deg
      - 65.4 deg
      - ff_hot, low range, reset loop
      - extracted layout
-     - CI, 9f80b06
+     - CI, 35f780b
 
-The noise row is met with little margin. The figure is an estimate from ``.noise`` in the
-sample and transfer states plus the sampled kT/C, because ngspice has no periodic noise
-analysis, and the high range gives 170 uV. The attempts that brought it from 292 uV to 248.9 uV
-are recorded in the design notes (section Noise of the pair).
+The noise row is missed in the low range, 275.6 uV at tt, 70 C against 250 uV, and the high
+range gives 179 uV. The figure is an estimate from ``.noise`` in the sample and transfer states
+plus two terms by formula, because ngspice has no periodic noise analysis and its MOS switches
+give less than kT/C in ``.noise``: the Cf reset's kT/C, and the charge that bottom-plate
+sampling freezes, kT times each plate node's capacitance as measured in the circuit (123.8 fF
+with Cs 104.6 fF). The sampling and the Cf reset alone give 203 uV in the low range. The
+attempts on the other terms are recorded in the design notes (section Noise of the pair), and
+the row stands in signoff/pending.
 
 The co-simulated logic draws no current in ngspice, so the analog power and powered-down rows
 count the analog supply alone. The logic's own figures come from the power report of the
@@ -397,19 +404,21 @@ Sign-off time), and they were not drawn again.
 .. figure:: wake.png
 
    vout of the readout that sleeps against that of a second readout on the same controls that
-   never sleeps, from the release of power_down into WAKE (left) and into RESUME (right), low
-   range. The circle marks the end of the first transfer within 0.5 mV of the other readout
-   (788 and 763 ns after the release). wake bench at tt (1.8 V, 27 C), core extracted, with
-   the sequencer's RTL in Icarus.
+   never sleeps, from the four releases of power_down of the wake bench, low range: into WAKE
+   and into RESUME, each 1 ns before a rising clock edge (early) and 0.5 ns after one (late),
+   from the levels that a long sleep leaves. The circle marks the end of the first transfer
+   within 0.5 mV of the other readout (752 ns after an early release, 875 ns after a late one).
+   wake bench at tt (1.8 V, 27 C), core extracted, with the sequencer's RTL in Icarus.
 
 .. figure:: noise.png
 
    Terms of the correlated pair's output noise, all pixels selected, at 27 and 70 C in both
-   ranges, with the pair's total on the right. The terms add in power. "sampled" is the noise
-   sampled with the lines (pixel followers, line sinks, branch switches), "held" the OTA and
-   the switches at the fall of valid, "vref" the replica, "bias (vbn)" the bias block's diodes
-   and "Cf reset" the kT/C left as Cf's reset opens. noise bench at tt, core extracted, an
-   estimate from ``.noise``.
+   ranges, with the pair's total on the right. The terms add in power. "sampling" is kT times
+   the plate nodes' capacitance frozen as the bottom plates open, "lines" the pixel followers
+   and line sinks sampled with the lines, "held" the OTA and the switches at the fall of valid,
+   "vref" the replica, "bias (vbn)" the bias block's diodes and "Cf reset" the kT/C left as
+   Cf's reset opens. noise bench at tt, core extracted, an estimate from ``.noise`` and the
+   two terms by formula.
 
 .. figure:: ota.png
    :width: 600px
@@ -450,7 +459,7 @@ from a row that selects nine pixels means that those nine pixels swung by 0.9 V 
 0.1 V each if they are equally lit.
 
 The low range doubles the gain, so a dim scene fills more of the ADC's range. Its noise at the
-output is higher (249 against 170 uV at tt, 70 C, in the noise row of the CI run), but referred
+output is higher (276 against 179 uV at tt, 70 C, in the noise row of the CI run), but referred
 to the summed swing it is lower. A scene whose pixels swing by more than 0.2 V needs the high
 range, because the low range saturates at 0.2 V per pixel with all sixteen selected.
 

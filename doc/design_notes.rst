@@ -260,7 +260,7 @@ nodes into 800 fF at 300 K and expects 157.6 uV.
 
 On this estimate the kept design reads 275.6 uV in the low range at tt, 70 C (256.3 uV at
 27 C, 179.4 uV in the high range; ``signoff sim signoff/lucentblock.toml noise``, OTA and
-capacitor array extracted). The terms are the sampling 162.3 uV, held 136.9 uV (the OTA's
+capacitor array extracted, and the same in the CI run at 35f780b). The terms are the sampling 162.3 uV, held 136.9 uV (the OTA's
 input pair first), Cf reset 121.6 uV, lines 82.9 uV, vref 78.7 uV and vbn 55.1 uV. The
 sampling and the Cf reset alone give 202.8 uV, which leaves 146 uV for the rest where they
 now add to 187 uV. Three attempts were aimed at the OTA's held term, the largest of those.
@@ -299,8 +299,11 @@ and power is the analog supply at tt (1.325 mW on the schematic) plus the logic'
      - With 10 units: phase margin 70.5 deg, power 1.413 + 0.060 = 1.473 mW of 1.5. Dropped:
        5 uV for the whole power margin.
 
-Wake was not run for these attempts. Each was dropped on its noise, settling or power before
-it, and none changes vref, vbn or the bias block that the wake bench exercises.
+The wake bench, with the vbn boost of the section Wake from the asleep operating point, was
+run for attempts 9 and 10, the latter with 10 load units, at ss_cold and ff_hot on the OTA's
+schematic: 875.46 ns in each, as for the kept design, with vref within 0.22 and 0.28 mV at the
+first sample at ss_cold. It was not run for attempt 8, whose transfers already miss the
+settling row.
 
 The row stays in signoff/pending with 275.6 uV. For a one-pole OTA the held term is about
 kT/(beta C_load) times the OTA's noise factor, with beta = 0.28 in the low range, fixed by Cs
@@ -701,6 +704,13 @@ time of every process from /proc while ``make check`` runs (measure.cputime) and
 bench's CPU time, the longest run and the 2-core estimate after it. The CI run at 9f80b06,
 with all of the above, took 27.5 minutes and 177 CPU-minutes (doc/run_times.rst).
 
+The wake bench's four releases with chgtol=1e-15 and the model's second segment then added
+work: the wake bench took 23.1 CPU-minutes and the model bench 19.6 in the CI run at 35f780b,
+which took 17.4 minutes and 110 CPU-minutes in all, with a 2-core estimate of 63 minutes. That
+run came in a fast hour. The benches that had not changed took 45 to 60% less CPU time than at
+9f80b06, and a copy of one gain deck took 11.0 and 19.0 CPU-seconds alone 18 minutes apart on
+the same day, so the same work can read about 190 CPU-minutes in a slow hour.
+
 Model agreement
 ---------------
 
@@ -748,9 +758,10 @@ in the high range and 2.21 to 2.45 nA in the low, with seeds 0x3F56 and 0xC25F, 
 bench uses. The last of the six measurements selects twelve lines, and the held output moves
 230 to 324 mV over a segment. The bench fails if it moves less than 0.2 V, half of the
 range's span, and error_mv is the worse range. With GAIN_HIGH 2% off the bench now reads
-5.51 mV at tt. At tt, ss_cold and ff_hot the two segments read 0.27, 0.24 and 0.47 mV (high)
-and 0.47, 0.52 and 0.57 mV (low) before the reference's wake change below, the worst point in
-each being the first measurement after the release, where vref is still settling.
+5.51 mV at tt. In the CI run at 35f780b, with the wider vbn boost (Wake from the asleep
+operating point), the two segments read 0.28, 0.25 and 0.48 mV (high) and 0.47, 0.53 and
+0.61 mV (low) at tt, ss_cold and ff_hot. The worst point of each is the first measurement after
+the release, where the model reads high.
 
 ngspice lowers the case of the whole deck, the d_cosim line's sim_args included. In a
 checkout under a folder whose name holds capitals, Icarus could not open the logic, and the

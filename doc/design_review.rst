@@ -237,13 +237,15 @@ schematic with the OTA and capacitor array extracted unless they say otherwise.
        and chgtol=1e-15, and prints vref's error at each first sample. The bias block's boost
        on vbn is twice as wide with a timer three times longer, because vbn, not vref's asleep
        level, was slow.
-     - Row wake at every corner (875.46 ns, vref within 0.27 mV at the first sample).
+     - Row wake at every corner (875.46 ns in the CI run at 35f780b, vref within 0.27 mV at
+       the first sample) and at the five crossed corners (doc/recorded_runs.rst).
    * - Model: one low-range segment whose held output moved 110 mV; a GAIN_HIGH 2% off read
        0.39 mV.
      - The model row proved a quarter of its range
      - A segment in each range under bright, nearly even light with seeds that no other bench
        uses, each moving the held output more than 0.2 V; error_mv is the worse range.
-     - Row model_agreement; the same perturbation now reads 5.51 mV at tt.
+     - Row model_agreement (0.61 mV at worst in the CI run at 35f780b, ff_hot, low range); the
+       same perturbation of GAIN_HIGH reads 5.51 mV at tt.
    * - Plan: vref held on its decoupling capacitor asleep drifts back to its leakage level
        within about 2 ms at ff_hot, which a DC operating point cannot show.
      - The repair would pass on the bench and fail in use
@@ -261,7 +263,8 @@ schematic with the OTA and capacitor array extracted unless they say otherwise.
      - A cap that cannot be met without dropping rows
      - 150 CPU-minutes measured as CPU time, with a 2-core estimate under 90 minutes, and the
        model's signal pass left to the frame bench.
-     - doc/run_times.rst.
+     - doc/run_times.rst: the CI run at 35f780b took 110 CPU-minutes and 17.4 minutes, with a
+       2-core estimate of 63 minutes, in a fast hour of this machine.
    * - Plan: the branch's dummy drawn as a copy of MBOTVG. At 4 um the pedestal is -85 mV at
        ff_hot in the low range.
      - The layout would break LVS or the pedestal

@@ -8,8 +8,9 @@ Frame under mismatch
 --------------------
 
 ``make frame-mismatch`` runs the frame bench at tt over ten fixed-seed mismatch samples (seeds
-1 to 10 of ``signoff sim``), with the OTA and the capacitor array extracted, on the design of
-the last CI run (bottom-plate dummy switches, twenty-unit reference, KLU solver). The worst
+1 to 10 of ``signoff sim``), with the OTA and the capacitor array extracted, on an earlier
+design (bottom-plate dummy switches, twenty-unit reference, KLU solver). It was not run again
+after the reference grew to thirty units and the vbn boost was widened. The worst
 correlated-pair error over both frames of a run, against the 4 mV limit of the function rows:
 
 .. list-table::
@@ -129,13 +130,13 @@ loops for the phase margin) is given.
      - 66.5
      - 62.4
      - 70.7
-   * - wake, wake, ns
+   * - wake, wake, ns (see below)
      - 1000
-     - 837.7
-     - 837.7
-     - 837.7
-     - 837.7
-     - 837.7
+     - 875.46
+     - 875.46
+     - 875.46
+     - 875.46
+     - 875.46
    * - gain, gain_ratio
      - 1.98 to 2.02
      - 1.9976 to 1.9986
@@ -157,6 +158,14 @@ loops for the phase margin) is given.
      - 0.031
      - 0.0005
      - 1.00
+
+The wake row was run again at every crossing once the wake bench released from the asleep
+operating point at the earliest and latest phases, with the wider vbn boost (``signoff sim
+crossed/crossed.toml wake``, OTA and capacitor array extracted, on the design of commit
+35f780b). Every crossing gives 875.46 ns, the first transfer after the latest release, and the
+first transfers after the four releases miss by at most 0.27 mV (ff_cold_high, WAKE at the
+latest phase). vref is within 0.31 mV of the readout that never sleeps at the first sample
+(ss_hot_low). The other rows were not run again.
 
 The power rows hold at the typical corner only; the fast, hot crossings are printed for
 comparison with the stretch row (2 uA at ff_hot). The switch rows are defined at ss, 1.62 V,

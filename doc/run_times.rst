@@ -10,9 +10,10 @@ runs' processes as last sampled, so a run shorter than the half second between s
 missed (one of the capacitor array's twenty ratio runs of about 0.4 s was). ngspice runs on one
 thread and the flow on two.
 
-The figures below are from the CI run of ``.ci/run`` on a clean clone at commit 9f80b06 on
-a machine with 8 cores, which ended in SIGNOFF PASS for all three configurations and took
-27.5 minutes in all (27.4 of them in ``make check``).
+The figures below are from the CI run of ``.ci/run`` on a clean clone at commit 35f780b on
+a machine with 8 cores. The readout's configuration ended in SIGNOFF OPEN, with the noise row
+its one open item in signoff/pending, and the two drawn cells' in SIGNOFF PASS. The run took
+17.4 minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -21,74 +22,81 @@ a machine with 8 cores, which ended in SIGNOFF PASS for all three configurations
      - Runs
      - CPU-minutes
      - Longest run, s
+   * - lucentblock, wake
+     - 3 (four releases a run)
+     - 23.1
+     - 472
    * - lucentblock, gain
      - 60 (20 samples at each corner)
-     - 41.0
-     - 45
+     - 20.7
+     - 29
+   * - lucentblock, model
+     - 3 (seven decks a corner, three at a time)
+     - 19.6
+     - 401
    * - lucentblock, frame
      - 3
-     - 29.2
-     - 585
-   * - lucentblock, model
-     - 3 (six decks a corner, three at a time)
-     - 28.7
-     - 588
+     - 15.6
+     - 326
    * - lucentblock, inl
      - 6
-     - 21.4
-     - 221
-   * - lucentblock, wake
-     - 3
-     - 18.3
-     - 381
+     - 10.6
+     - 121
    * - lucentblock, settle
      - 8 (6 for settling, 2 for settling_slow_hot)
-     - 10.5
-     - 83
+     - 5.3
+     - 48
    * - lucentblock, power
      - 2
-     - 6.4
-     - 195
-   * - lucentblock, flow
-     - 1 (on two cores)
-     - 4.7
-     - 280
+     - 3.5
+     - 106
    * - lucentblock, noise
      - 4
-     - 4.3
-     - 72
-   * - lucentblock, loop
-     - 12
-     - 2.5
-     - 19
+     - 2.4
+     - 38
+   * - lucentblock, flow
+     - 1 (on two cores)
+     - 2.1
+     - 126
    * - lucentblock, planted faults (settle twice, logic, switches twice)
      - 5
-     - 2.8
-     - 73
+     - 1.7
+     - 46
+   * - lucentblock, loop
+     - 12
+     - 1.0
+     - 7
    * - lucentblock, logic
      - 1
-     - 0.2
-     - 15
+     - 0.1
+     - 5
    * - lucentblock, switches and extraction
      - 4
-     - 0.1
+     - 0.0
      - 1
    * - ota, loop, DRC, extraction
      - 14
-     - 1.1
-     - 16
+     - 0.4
+     - 7
    * - caparray, ratio, planted fault, DRC, extraction
-     - 43
-     - 0.6
-     - 16
+     - 33
+     - 0.1
+     - 8
    * - tests and builds outside sign-off
      -
-     - 4.4
+     - 2.4
      -
 
-The whole of ``make check`` took 177.3 CPU-minutes. The longest single run was the model
-bench at one corner, 9.8 minutes. On a machine with 2 cores the same work would take about
-half the CPU time plus the longest run, 98 minutes.
+The whole of ``make check`` took 109.9 CPU-minutes. The longest single run was the wake bench
+at one corner, 7.9 minutes. On a machine with 2 cores the same work would take about half the
+CPU time plus the longest run, 63 minutes.
+
+Against the run at 9f80b06 (177 CPU-minutes), the wake bench's four releases with
+chgtol=1e-15 take about twice the time points of its two releases before, and the model
+bench runs a second segment. The benches whose decks did not change (gain, frame, INL, settle,
+power, loop and the flow) took 45 to 60% less CPU time than at 9f80b06, which is the machine's
+speed (below), not the work. In an hour as slow as that of the run at 9f80b06 the same work
+would read about 190 CPU-minutes.
 
 A failed sample of /proc (a stat line it cannot read, or a /proc that does not list the
 recorder itself) fails the CI run after ``make check`` has ended, so the table never shows
@@ -97,8 +105,11 @@ zeros in place of figures.
 The speed of this machine changes from hour to hour, and with it every figure above. The
 same frame decks took 1401 CPU-seconds in the CI run at 1a1ab49 and 1846 in the run at
 c7ad050 an hour later, and one gain deck took 20.9 s beside one other run at one time and
-28 to 31 s alone about 45 minutes later. Eight ngspice runs at once also each take about 1.5 times their CPU time
-alone. The CI runs made while the run times were cut (design notes, Sign-off time):
+28 to 31 s alone about 45 minutes later. On the day of the run at 35f780b one copy of a gain
+deck took 11.0 CPU-seconds at one time and 19.0 s alone 18 minutes later, and eight copies run
+at once took 1.15 times their time alone on average. The machine reports almost no stolen
+time while this happens, so the CPU-minutes of a CI run can differ by a factor of 1.7 for
+the same work. The CI runs made while the run times were cut (design notes, Sign-off time):
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +140,11 @@ alone. The CI runs made while the run times were cut (design notes, Sign-off tim
      - 186
      - SIGNOFF PASS, 293 tests passed; the same benches as at 9f80b06, with measure.cputime
        failing on a /proc it cannot read; 2-core estimate 104 minutes
+   * - 35f780b
+     - 17.4 minutes
+     - 110
+     - SIGNOFF OPEN (noise pending), 316 tests passed; wake bench with four releases, model bench
+       with two segments; 2-core estimate 63 minutes
 
 In the run at 9f80b06 the INL and frame runs start first and end 8 and 11 minutes into the
 readout's sign-off, the gain runs fill the cores from about 4 to 13 minutes, and the settle,

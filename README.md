@@ -27,29 +27,29 @@ noise and the OTA offset cancel.
 ## Results
 
 The figures below come from the sign-off run that CI makes (`signoff run
-signoff/lucentblock.toml`, run by `.ci/run` on a clean clone, commit 9f80b06) at the locked
+signoff/lucentblock.toml`, run by `.ci/run` on a clean clone, commit 35f780b) at the locked
 corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). The OTA and the
 capacitor array are simulated from their extracted layouts, every other block from its
 schematic. The sequencer's figures come from its Icarus bench and from its routed layout
-(OpenROAD, sky130hd). The readout's configuration ends in SIGNOFF PASS, and the CI run took
-27.5 minutes and 177 CPU-minutes on 8 cores (doc/run_times.rst, where `.ci/run`'s table of
-each bench's CPU time is kept).
+(OpenROAD, sky130hd). Every row is met except noise, which stands in signoff/pending, so the
+readout's configuration ends in SIGNOFF OPEN. The CI run took 17.4 minutes and 110 CPU-minutes
+on 8 cores (doc/run_times.rst, where `.ci/run`'s table of each bench's CPU time is kept).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_typical (frame bench) | 4 mV | 0.57 mV | tt |
-| function (frame bench) | 4 mV | 0.64 mV | ff_hot |
+| function_typical (frame bench) | 4 mV | 0.56 mV | tt |
+| function (frame bench) | 4 mV | 0.65 mV | ff_hot |
 | inl | 2 mV | 0.66 mV | ff_hot, low range |
 | gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9988 to 2.0015 | every corner |
 | settling | 0.5 mV | 0.17 mV | ff_hot, high range |
 | settling_slow_hot (ss, 1.62 V, 70 C) | 0.5 mV | 0.34 mV | high range |
-| noise (estimate from .noise plus sampled kT/C) | 250 uV | 248.9 uV | tt, 70 C, low range |
-| wake | 1000 ns | 788 ns | every corner |
+| noise (estimate from .noise plus sampled kT/C) | 250 uV | 275.6 uV, unmet (pending) | tt, 70 C, low range |
+| wake (earliest and latest release, into WAKE and RESUME, from the asleep operating point) | 1000 ns | 875.46 ns | every corner |
 | phase_margin | 60 deg | 68.3 deg | ss_cold, low range, reset loop |
 | active_power (analog supply) | 1.5 mW | 1.33 mW | tt |
 | sleep_current (analog supply) | 1 uA | 0.01 uA | tt |
 | sleep_current_fast, stretch | 2 uA | 1.0 uA | ff_hot |
-| model_agreement (model bench) | 1.2 mV | 0.50 mV | ss_cold (0.31 mV at the best corner) |
+| model_agreement (model bench, both ranges) | 1.2 mV | 0.61 mV | ff_hot, low range (0.47 mV at the best corner) |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | |
 | flow_setup_slack, flow_hold_slack (routed, slow and fast, 5% derate) | 0 ns | 34.3 ns, 0.23 ns | |
 | flow_violations (routing and antenna) | 0 | 0 | |
@@ -66,15 +66,19 @@ switch ten times too long (switch_bottom_vg), the reference's sinks at a quarter
 (settling_slow_hot) and valid ending on the edge that opens phi2 (logic_bench).
 
 The real-number model (model/lucentblock_model.sv) takes its parameters at each corner from
-short block runs of the model bench, which then runs the first six measurements of a reset
-pass on the transistors and on the model with the sequencer's RTL driving both.
+short block runs of the model bench, which then runs six measurements of a reset pass in each
+range, under light that takes the held output over more than half of the range, on the
+transistors and on the model with the sequencer's RTL driving both.
 `make model-parameters` keeps the tt parameters in model/parameters_tt.txt, and `make scene`
 runs a 32x32 scene through the model at compression ratio 0.5 and rebuilds it by orthogonal
 matching pursuit: 29.4 dB PSNR (doc/scene.rst).
 
-signoff/pending, which CI prints, holds the rows still unmet, and none is left. The noise row
-was met last, with little margin, after the attempts in doc/design_notes.rst (Noise of the
-pair). doc/design_review.rst
+signoff/pending, which CI prints, holds the rows still unmet. The noise row is the one left:
+the estimate counts the charge that bottom-plate sampling freezes as kT times each plate
+node's capacitance measured in the circuit, and on it the low range reads 275.6 uV at tt, 70 C
+against 250 uV. The sampling (162 uV) and the Cf reset (122 uV) follow from Cs and Cf, and the
+three attempts on the OTA's held term in doc/design_notes.rst (Noise of the pair) found no way
+under the row within the power and settling rows. doc/design_review.rst
 keeps the review of the plan and what covers each finding, doc/design_notes.rst the failures
 met on the way, doc/recorded_runs.rst the runs outside CI (crossed corners, mismatch) and
 doc/run_times.rst what each bench costs.
