@@ -375,7 +375,10 @@ first sample (``signoff sim signoff/lucentblock.toml wake`` at each corner). Set
 1.62 V, 70 C (0.076 and 0.339 mV), power at tt (1.329 mW active, 0.0098 uA asleep) and the
 frame at tt (0.564 mV) are as before, and the stretch row's sleep current at ff_hot is
 0.998 uA. The tighter chgtol doubles the bench's time points (12.9k against 6.6k), and its
-runs take about twice the CPU time (Sign-off time).
+runs take about twice the CPU time (Sign-off time). The bench runs the low range, where vref's
+error reaches the output twice over. Copies of the CI run's decks at ss_cold and ff_hot in the
+high range (commit 35f780b) also read 875.46 ns, with the first transfers within 0.07 mV and
+vref within 0.27 mV, so the low range is the worse case.
 
 The bench's time was also a failure once. With two whole readouts, each time point cost about
 38 ms, and 6 us sleeps took 14 minutes a corner, because the free-running clock keeps the time
