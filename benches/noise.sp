@@ -124,18 +124,40 @@ let reset_gain = real(v(vout) / v(xdut.vref))
 set reset_gain_value = "$&reset_gain"
 alter @iprobe_vref[acmag] = 0
 
-* just after phi1e opens: the plate node's capacitance from a current into bottom0, and Cs as the
-* share of a top-plate swing that reaches the floating bottom plate
+* just after phi1e opens: the plate node's capacitance Cs + Cpar from a current into bottom0, and
+* the divider r = Cs / (Cs + Cpar) from a current into top0. The top plate sits on the line,
+* whose follower is about 12 kOhm at 1 MHz, so it moves with the bottom plate by a = v(top0) /
+* v(bottom0) and the current alone reads the node about 0.2 fF low. With Y = I / (j w v(bottom0))
+* = Cs (1 - a) + Cpar, the node is Y / (1 - r a).
 alter vsample dc = $vdd_value
 alter rforce_phi1e = 1
 alter @iprobe_plate[acmag] = 1
 ac lin 1 1meg 1meg
-let plate = imag(1 / v(xdut.xintegrator.bottom0)) / (2*pi*frequency)
-set plate_value = "$&plate"
+let omega = 2*pi*real(frequency)
+let admittance = 1 / v(xdut.xintegrator.bottom0)
+let moved = v(xdut.xintegrator.top0) / v(xdut.xintegrator.bottom0)
+let y_re = imag(admittance) / omega
+let y_im = -real(admittance) / omega
+let a_re = real(moved)
+let a_im = imag(moved)
+set y_re_value = "$&y_re"
+set y_im_value = "$&y_im"
+set a_re_value = "$&a_re"
+set a_im_value = "$&a_im"
 alter @iprobe_plate[acmag] = 0
 alter @iprobe_top[acmag] = 1
 ac lin 1 1meg 1meg
-let cs = $plate_value * real(v(xdut.xintegrator.bottom0) / v(xdut.xintegrator.top0))
+let divider = v(xdut.xintegrator.bottom0) / v(xdut.xintegrator.top0)
+let r_re = real(divider)
+let r_im = imag(divider)
+let d_re = 1 - (r_re * $a_re_value - r_im * $a_im_value)
+let d_im = -(r_re * $a_im_value + r_im * $a_re_value)
+let d_mag = d_re^2 + d_im^2
+let plate_re = ($y_re_value * d_re + $y_im_value * d_im) / d_mag
+let plate_im = ($y_im_value * d_re - $y_re_value * d_im) / d_mag
+let plate = plate_re
+let cs = r_re * plate_re - r_im * plate_im
+set plate_value = "$&plate"
 set cs_value = "$&cs"
 alter @iprobe_top[acmag] = 0
 alter rforce_phi1e = 1T

@@ -243,7 +243,7 @@ given.
      - CI, 35f780b
    * - Output noise of the pair, all pixels selected
      - 250 uV
-     - 275.6 uV, missed
+     - 275.7 uV, missed
      - tt, 70 C, low range
      - core extracted, estimate from .noise plus sampled kT/C
      - CI, 35f780b
@@ -356,12 +356,12 @@ given.
      - extracted layout
      - CI, 35f780b
 
-The noise row is missed in the low range, 275.6 uV at tt, 70 C against 250 uV, and the high
+The noise row is missed in the low range, 275.7 uV at tt, 70 C against 250 uV, and the high
 range gives 179 uV. The figure is an estimate from ``.noise`` in the sample and transfer states
 plus two terms by formula, because ngspice has no periodic noise analysis and its MOS switches
 give less than kT/C in ``.noise``: the Cf reset's kT/C, and the charge that bottom-plate
-sampling freezes, kT times each plate node's capacitance as measured in the circuit (123.8 fF
-with Cs 104.6 fF). The sampling and the Cf reset alone give 203 uV in the low range. The
+sampling freezes, kT times each plate node's capacitance as measured in the circuit (124.0 fF
+with Cs 104.8 fF). The sampling and the Cf reset alone give 203 uV in the low range. The
 attempts on the other terms are recorded in the design notes (section Noise of the pair), and
 the row stands in signoff/pending.
 

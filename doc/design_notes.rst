@@ -244,28 +244,33 @@ That estimate still read about 25 uV low, in the sampled term. Bottom-plate samp
 kT times the capacitance of the plate node that opens first, whatever the switches, and the
 kit's MOS switches give less than kT/C in ``.noise``, so the branch switches' 108 uV (MTOPP
 and MBOTREF) stood for about 150 uV. The held output's gain was also the literal 100f/Cf,
-where the circuit's Cs is 104.6 fF. The noise bench now measures both in the state just after
+where the circuit's Cs is 104.8 fF. The noise bench now measures both in the state just after
 phi1e opens, with phi1e_b held high through a resistor that is open in every other analysis.
-An ``.ac`` current into one bottom plate gives the plate node (123.8 fF at tt, 70 C: Cs, the
-plate's parasitic, the junctions of MBOTREF, MBOTVG and MBOTDUM, and MBOTDUM's channel), and
-a current into the top plate gives Cs as the share of the top plate's swing that reaches the
-floating bottom plate. measure.noise adds 2 x 16 kT C_plate / Cf^2 in power and leaves the
+The bottom plate then floats 0.02 mV from vref. An ``.ac`` current into one bottom plate gives
+the plate node (124.0 fF at tt, 70 C: Cs, the plate's parasitic, the junctions of MBOTREF,
+MBOTVG and MBOTDUM, and MBOTDUM's channel), and a current into the top plate gives the share
+of the top plate's swing that reaches the floating bottom plate, Cs over the plate node. The
+top plate is not quite still in the first measurement, because the line behind it is the
+follower's 1/gm, about 12 kOhm, and the deck solves the two measurements together for that. A
+first version took the first current alone and read the node 0.2 fF low. measure.noise adds 2 x 16 kT C_plate / Cf^2 in power and leaves the
 sampling switches (MTOPP, MTOPN, MBOTREF, MBOTDUM) out of the sample's ``.noise`` sum, as the
 Cf reset switch already was. The probe also takes the plates' own parasitic charge from the
 sample, and the summing node's Cp as the reset opens in place of the larger Cp of the
-transfer. A slow vref step then gives -1.0993 at the output against -1.0996 from the measured
+transfer. A slow vref step then gives -1.1029 at the output against -1.1032 from the measured
 capacitances (the dummy's channel is on the plate node in the sample only, so the two Cp
 differ by more than the plates' parasitic). The known-answer test puts sixteen 120 fF plate
 nodes into 800 fF at 300 K and expects 157.6 uV.
 
-On this estimate the kept design reads 275.6 uV in the low range at tt, 70 C (256.3 uV at
+On this estimate the kept design reads 275.7 uV in the low range at tt, 70 C (256.4 uV at
 27 C, 179.4 uV in the high range; ``signoff sim signoff/lucentblock.toml noise``, OTA and
-capacitor array extracted, and the same in the CI run at 35f780b). The terms are the sampling 162.3 uV, held 136.9 uV (the OTA's
-input pair first), Cf reset 121.6 uV, lines 82.9 uV, vref 78.7 uV and vbn 55.1 uV. The
-sampling and the Cf reset alone give 202.8 uV, which leaves 146 uV for the rest where they
-now add to 187 uV. Three attempts were aimed at the OTA's held term, the largest of those.
+capacitor array extracted). The terms are the sampling 162.5 uV, held 136.9 uV (the OTA's
+input pair first), Cf reset 121.6 uV, lines 82.9 uV, vref 78.8 uV and vbn 55.1 uV. The
+sampling and the Cf reset alone give 202.9 uV, which leaves 146 uV for the rest where they
+now add to 187 uV. The CI run at 35f780b, with the first version of the plate measurement,
+read 275.6 uV. Three attempts were aimed at the OTA's held term, the largest of those.
 Each was run by editing copies of the runs' netlists, so the figures are from the bench decks
-of the kept design with that one change. Noise and settling are the low range (settling at
+of the kept design with that one change, and the noise from the first version of the plate
+measurement, which reads about 0.15 uV lower. Noise and settling are the low range (settling at
 ss, 1.62 V, 70 C, 0.084 mV for the kept design on the OTA's schematic), the phase margin is
 the worst of the twelve loop runs (70.7 deg on the schematic, in the reset loop at ss_cold),
 and power is the analog supply at tt (1.325 mW on the schematic) plus the logic's 0.060 mW.
@@ -305,9 +310,9 @@ schematic: 875.46 ns in each, as for the kept design, with vref within 0.22 and 
 first sample at ss_cold. It was not run for attempt 8, whose transfers already miss the
 settling row.
 
-The row stays in signoff/pending with 275.6 uV. For a one-pole OTA the held term is about
+The row stays in signoff/pending with 275.7 uV. For a one-pole OTA the held term is about
 kT/(beta C_load) times the OTA's noise factor, with beta = 0.28 in the low range, fixed by Cs
-and Cf. Cutting it to the 73 uV that the row would need with the other terms as they are asks
+and Cf. Cutting it to the 72 uV that the row would need with the other terms as they are asks
 about 3.6 times the load, so 3.6 times the OTA's 0.86 mW within the same settling time, about
 2.2 mW more than the power row allows. Running the OTA at full current only in transfer and the first
 half of hold, and at a third of it in sample, could fund about 1.5 times the transfer current

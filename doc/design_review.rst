@@ -222,11 +222,11 @@ schematic with the OTA and capacitor array extracted unless they say otherwise.
        that bottom-plate sampling freezes on each plate node, about 150 uV, and the held
        output's gain was the literal 100f/Cf. The row read 248.9 uV where it is about 275 uV.
      - A binding row reported met while missed
-     - The noise bench measures the plate node (123.8 fF) and Cs (104.6 fF) in the circuit, in
+     - The noise bench measures the plate node (124.0 fF) and Cs (104.8 fF) in the circuit, in
        the state just after phi1e opens, and measure.noise adds 2 x 16 kT C_plate / Cf^2 with
        the sampling switches out of the ``.noise`` sum. Three attempts on the OTA's held term
        are recorded in the design notes (Noise of the pair); the row stands in
-       signoff/pending at 275.6 uV.
+       signoff/pending at 275.7 uV.
      - measure.noise known-answer test (157.6 uV for sixteen 120 fF nodes into 800 fF at
        300 K, 143.9 uV at 100 fF); row noise, pending.
    * - Wake: one release phase after 2.6 us asleep, short of the asleep levels; vref about

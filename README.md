@@ -43,7 +43,7 @@ on 8 cores (doc/run_times.rst, where `.ci/run`'s table of each bench's CPU time 
 | gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9988 to 2.0015 | every corner |
 | settling | 0.5 mV | 0.17 mV | ff_hot, high range |
 | settling_slow_hot (ss, 1.62 V, 70 C) | 0.5 mV | 0.34 mV | high range |
-| noise (estimate from .noise plus sampled kT/C) | 250 uV | 275.6 uV, unmet (pending) | tt, 70 C, low range |
+| noise (estimate from .noise plus sampled kT/C) | 250 uV | 275.7 uV, unmet (pending) | tt, 70 C, low range |
 | wake (earliest and latest release, into WAKE and RESUME, from the asleep operating point) | 1000 ns | 875.46 ns | every corner |
 | phase_margin | 60 deg | 68.3 deg | ss_cold, low range, reset loop |
 | active_power (analog supply) | 1.5 mW | 1.33 mW | tt |
@@ -75,7 +75,7 @@ matching pursuit: 29.4 dB PSNR (doc/scene.rst).
 
 signoff/pending, which CI prints, holds the rows still unmet. The noise row is the one left:
 the estimate counts the charge that bottom-plate sampling freezes as kT times each plate
-node's capacitance measured in the circuit, and on it the low range reads 275.6 uV at tt, 70 C
+node's capacitance measured in the circuit, and on it the low range reads 275.7 uV at tt, 70 C
 against 250 uV. The sampling (162 uV) and the Cf reset (122 uV) follow from Cs and Cf, and the
 three attempts on the OTA's held term in doc/design_notes.rst (Noise of the pair) found no way
 under the row within the power and settling rows. doc/design_review.rst
