@@ -246,7 +246,7 @@ given.
      - 275.7 uV, missed
      - tt, 70 C, low range
      - core extracted, estimate from .noise plus sampled kT/C
-     - CI, 35f780b
+     - CI, 7560298
    * - Wake from power-down to the first settled transfer
      - 1000 ns
      - 875.46 ns

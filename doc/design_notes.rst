@@ -263,10 +263,10 @@ nodes into 800 fF at 300 K and expects 157.6 uV.
 
 On this estimate the kept design reads 275.7 uV in the low range at tt, 70 C (256.4 uV at
 27 C, 179.4 uV in the high range; ``signoff sim signoff/lucentblock.toml noise``, OTA and
-capacitor array extracted). The terms are the sampling 162.5 uV, held 136.9 uV (the OTA's
-input pair first), Cf reset 121.6 uV, lines 82.9 uV, vref 78.8 uV and vbn 55.1 uV. The
-sampling and the Cf reset alone give 202.9 uV, which leaves 146 uV for the rest where they
-now add to 187 uV. The CI run at 35f780b, with the first version of the plate measurement,
+capacitor array extracted, and the same in the CI run at 7560298). The terms are the
+sampling 162.5 uV, held 136.9 uV (the OTA's input pair first), Cf reset 121.6 uV, lines
+82.9 uV, vref 78.8 uV and vbn 55.1 uV. The sampling and the Cf reset alone give 202.9 uV,
+which leaves 146 uV for the rest where they now add to 187 uV. The CI run at 35f780b, with the first version of the plate measurement,
 read 275.6 uV. Three attempts were aimed at the OTA's held term, the largest of those.
 Each was run by editing copies of the runs' netlists, so the figures are from the bench decks
 of the kept design with that one change, and the noise from the first version of the plate

@@ -43,7 +43,7 @@ on 8 cores (doc/run_times.rst, where `.ci/run`'s table of each bench's CPU time 
 | gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9988 to 2.0015 | every corner |
 | settling | 0.5 mV | 0.17 mV | ff_hot, high range |
 | settling_slow_hot (ss, 1.62 V, 70 C) | 0.5 mV | 0.34 mV | high range |
-| noise (estimate from .noise plus sampled kT/C) | 250 uV | 275.7 uV, unmet (pending) | tt, 70 C, low range |
+| noise (estimate from .noise plus sampled kT/C) | 250 uV | 275.7 uV, unmet (pending) | tt, 70 C, low range (CI run at 7560298) |
 | wake (earliest and latest release, into WAKE and RESUME, from the asleep operating point) | 1000 ns | 875.46 ns | every corner |
 | phase_margin | 60 deg | 68.3 deg | ss_cold, low range, reset loop |
 | active_power (analog supply) | 1.5 mW | 1.33 mW | tt |
