@@ -36,22 +36,18 @@ logic-bench:
 	sh benches/logic_bench.sh build/logic-bench
 
 # drawn cells: each adds its GDS to layout and its picture to layout-png
-layout: build/layout/caparray.gds build/layout/ota.gds
+DRAWN := caparray ota branch feedback reference bias
+
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # Magic waits for input after a script error, so stdin is closed and the GDS checked
-build/layout/caparray.gds: layout/caparray.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/caparray.tcl < /dev/null > build/layout/caparray.log 2>&1
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@
 
-build/layout/ota.gds: layout/ota.tcl
-	@mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl < /dev/null > build/layout/ota.log 2>&1
-	@test -s $@
-
-layout-png: doc/caparray.png doc/ota.png
+layout-png: $(DRAWN:%=doc/%.png)
 
 doc/%.png: build/layout/%.gds layout/render_png.py
 	klayout -zz -r layout/render_png.py -rd gds=$< -rd png=$@
@@ -71,16 +67,21 @@ test: all
 # The tests and the drawn cells' own sign-offs run beside the whole readout's sign-off, which
 # keeps most cores busy only until its last runs; their logs are printed after it, and any
 # failure fails check
+CELL_CONFIGS := caparray ota branch feedback reference bias
+
 check: all
 	@mkdir -p build
 	@$(PYTHON) -m pytest -q tests > build/test.log 2>&1 & tests=$$!; \
-	signoff run signoff/caparray.toml > build/caparray.signoff.log 2>&1 & caparray=$$!; \
-	signoff run signoff/ota.toml > build/ota.signoff.log 2>&1 & ota=$$!; \
+	pids=""; for cell in $(CELL_CONFIGS); do \
+		signoff run signoff/$$cell.toml > build/$$cell.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	status=0; \
 	echo "signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; \
 	wait $$tests || status=1; echo "pytest tests"; cat build/test.log; \
-	wait $$caparray || status=1; echo "signoff run signoff/caparray.toml"; cat build/caparray.signoff.log; \
-	wait $$ota || status=1; echo "signoff run signoff/ota.toml"; cat build/ota.signoff.log; \
+	set -- $$pids; for cell in $(CELL_CONFIGS); do \
+		wait $$1 || status=1; shift; \
+		echo "signoff run signoff/$$cell.toml"; cat build/$$cell.signoff.log; \
+	done; \
 	exit $$status
 
 clean:

@@ -34,9 +34,11 @@ s_force bias_en 0 force 0 bench_switch
 * Asleep levels for the short sleeps. The operating point's vref and bias lines are sampled at
 * time zero, and while the readout sleeps a switch ties each line to its sample. This stands
 * for a sleep long enough that the lines have crept back to their DC levels, which takes
-* milliseconds where a line only floats.
+* milliseconds where a line only floats. The switches follow the bench's own power_down and
+* force, not bias_en: the extracted bias cell couples the lines' jump back into bias_en, and
+* a switch keyed on bias_en chattered there until the step failed.
 vsample_op sample_op 0 pwl(0 1 1n 1 1.1n 0)
-bhold hold 0 v = (time > 2n && v(bias_en) < {vdd/2}) ? 1 : 0
+bhold hold 0 v = (time > 2n && (v(force) > 0.5 || v(power_down_src) > {vdd/2})) ? 1 : 0
 xhold_vref xdut.vref sample_op hold asleep_level
 xhold_vbn xdut.vbn sample_op hold asleep_level
 xhold_vbn_cas xdut.vbn_cas sample_op hold asleep_level

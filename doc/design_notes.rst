@@ -655,6 +655,126 @@ about 28 mV lower than before, nearer the bottom of the swing in the signal pass
 there is 0.11 mV in both ranges and the frame error 0.41 mV (``signoff sim
 signoff/lucentblock.toml inl --corner ss_cold`` and ``frame --corner ss_cold``).
 
+Drawing the switches, reference and bias
+----------------------------------------
+
+The branch, the feedback cell, the reference and the bias are drawn by one Magic script each
+(layout/branch.tcl, feedback.tcl, reference.tcl and bias.tcl) in the manner of the OTA: rows of
+fingers with 0.29 um source and drain regions, m1 stripes to m2 rails, m3 straps. Every bench
+of the readout simulates the six drawn cells from their extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size, um
+     - How it is drawn
+   * - branch
+     - 11.5 x 26.7
+     - Three rows: the select logic's nfets, the vdd-well pfets with the line gate's pfet, and
+       in a vref well MBOTREF, MBOTVG, MBOTDUM and MTOPREF, one finger each at one spacing.
+       vdd, vss, vref, vg and the five phase lines are m2 buses from edge to edge, so eight
+       branches abut into a row at the capacitor array's 11.5 um column pitch.
+   * - feedback
+     - 122.4 x 60.9
+     - A column of single fingers, the vg and out sides of each reset device alike, with vg
+       between vss rails; the eight 22.6 um load units on one m3 plate beside it.
+   * - reference
+     - 104.2 x 96.8
+     - Thirty sinks, thirty followers and thirty selects, each kind one island with dummies at
+       both ends, and 27 decoupling gates of 20/10 above them.
+   * - bias
+     - 50.4 x 86.1
+     - The ten 2/2 nfets on vbn in one island in the order SP SPC DN DN SPC SP with dummies, the
+       switches and clamps in one row beside their nodes, the timer capacitor and vbn's filter,
+       and the pfets in one well.
+
+Each cell has a configuration of its own (signoff/branch.toml, feedback.toml, reference.toml
+and bias.toml, with the corners in signoff/cells.corners.toml) with one row that the readout
+relies on the cell for. Their limits come from the readout's budgets, not from the drawn
+figures. The held output may sit at most 50 mV above vref (the headroom of the plan), which
+with Cf of eight units (844 fF) is 42 fC for all the switch charge on the summing node. We
+give 24 fC of it to the sixteen branches (1.5 fC each) and 18 fC to the Cf reset. vref's error
+at the end of a transfer reaches the held output with gain 1, so the reference's row takes the
+settling row's 0.5 mV. The bias lines must be within 1 mV of their levels when the first
+sample ends, 625 ns after a release just before a rising edge. Each row runs at the three
+corners at 0 and 70 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - Schematic
+     - Extracted
+   * - branch_charge (benches/branch_charge.sp), charge taken from the summing node between
+       the Cf reset's opening and valid's fall, line at vref, selected or not
+     - -1.5 to 1.5 fC
+     - -1.03 fC
+     - -1.26 fC
+   * - reset_charge (benches/feedback_charge.sp), the Cf reset's charge as it opens, either
+       range
+     - -18 to 18 fC
+     - -9.23 fC
+     - -11.51 fC
+   * - vref_recovery (benches/reference_recovery.sp), vref 125 ns into the third transfer of
+       sixteen plates from 0.4 V under it
+     - 0.5 mV
+     - 0.063 mV
+     - 0.064 mV
+   * - bias_settling (benches/bias_settle.sp), from bias_en rising until the four lines stay
+       within 1 mV, from asleep, with the gates they drive as loads
+     - 625 ns
+     - 617 ns
+     - 593 ns
+
+The worst case is ff_hot at 70 C for both charges (the branch unselected, the reset in the high
+range), ss_cold at 70 C for vref and ss_cold at 0 C for the extracted bias (70 C for its
+schematic). The figures are from ``signoff sim`` of each bench at the three corners, with
+``--schematic`` for the middle column. The planted fault draws MBOTDUM 4 um wide like MBOTVG.
+LVS drops a shorted dummy, so it passes, but the branch then hands the summing node
+-5.30 fC at ff_hot, and branch_charge fails at ten of its twelve cases.
+
+Five things failed on the way:
+
+* The reference's bench first read vref as phi2 fell. Sixteen top-plate switches turning off
+  there kick vref by 2 mV through their gate overlap, which the held output never sees,
+  because valid has fallen 62 ns before. The bench now reads vref 125 ns into the transfer.
+* Two of the readout's planted faults patched the schematics of the branch (MBOTVG ten times
+  too long) and of the reference (its sinks at a quarter of their width). Once those cells are
+  simulated from their layouts, a schematic patch reaches no bench, and the faults would no
+  longer have been caught. Both now patch the layout scripts (MBOTVG drawn 0.42 um wide, the
+  sinks 0.5 um wide) and are built with ``make layout``.
+* The wake bench failed at tt with the extracted bias: "Timestep too small" at the second
+  release's power_down edge. The bench ties the sleeping readout's vref and bias lines to their
+  asleep levels through switches keyed on bias_en. The extracted bias couples bias_en to its
+  lines (2.9 fF to vbp_cas, 6.6 fF to sleep), so the lines' jump when the switches closed
+  pushed bias_en back over the threshold and the switches chattered. With the schematic bias
+  the same deck ran through. The switches now follow the bench's own power_down and force.
+  The wake figure at tt is again 875.46 ns (``signoff sim`` at tt).
+* Magic's netlist gives a device with both diffusions on one net the whole net's junction
+  area on one terminal. MBOTDUM's source carries 3.77 um2 and 28.3 um of the plate's diffusion,
+  which MBOTREF, MBOTVG and the dummy's drain already carry, so the extracted plate node holds
+  about 3 um2 of junction twice. In the noise bench at tt, 70 C, low range, the plate node
+  reads 132.4 fF, and 127.8 fF with the dummy's source given its own 0.725 um2. The pair is
+  3.0 uV higher for it (276.7 against 273.7 uV). We keep the netlist as extracted, which errs
+  high.
+* The feedback cell's load units carry 408 fF of m4-to-m3 coupling from out to vss around
+  their plates, about 5% more load on the OTA.
+
+The integrator's wire estimates shrank with the drawn branches, which now bring the summing
+bus and the phase buses across their rows: vg from 100 to 30 fF and each phase net from 80 to
+30 fF, for the runs from the two rows to the OTA and from the phase generator. The top-plate
+wires and the bias and vref wires between blocks stay estimated.
+
+Settling at ss, 1.62 V, 70 C moved from 0.34 to 0.40 mV (high range), more than a tenth of its
+margin. In ``signoff sim`` runs of the settle bench there, it reads 0.405 mV with all six cells
+extracted, 0.345 mV with the branch's schematic and 0.382 mV with the feedback cell's. The
+extracted branches add their buses, plate wiring and the doubled junction to the summing node
+in transfer, which lowers the feedback factor, and the feedback cell's coupling adds to the
+load. The error at the end of transfer is the tail of a slow component, 1.3 mV at 80 ns
+falling to 0.3 mV at 125 ns, so a few percent on its time constant shows.
+
 Sign-off time
 -------------
 

@@ -268,9 +268,12 @@ schematic with the OTA and capacitor array extracted unless they say otherwise.
    * - Plan: the branch's dummy drawn as a copy of MBOTVG. At 4 um the pedestal is -85 mV at
        ff_hot in the low range.
      - The layout would break LVS or the pedestal
-     - The dummy is to be drawn as the schematic has it, 2.5/0.35, with matched overlap per
-       micron.
-     - Not covered yet: the branch is not drawn.
+     - The dummy is drawn as the schematic has it, 2.5/0.35, beside MBOTVG with the same
+       plate-side region, contacts and gate extension, and the same neighbours
+       (layout/branch.tcl).
+     - Own row branch_charge in signoff/branch.toml on the extracted branch, and its planted
+       fault, the dummy drawn 4 um wide, which LVS passes and the row catches (design notes,
+       Drawing the switches, reference and bias).
    * - The model bench in a checkout under a folder with capitals: ngspice lowers the case of
        the logic's path and Icarus cannot open it.
      - The model row fails for many users

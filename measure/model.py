@@ -290,8 +290,8 @@ def fit_wake(raw):
 
 # Noise, from the noise bench's deck and script at this corner
 
-def noise_of_pair(folder):
-    done = subprocess.run([sys.executable, "-m", "measure.noise", str(folder)], cwd=ROOT,
+def noise_of_pair(folder, netlist):
+    done = subprocess.run([sys.executable, "-m", "measure.noise", str(folder), "--cells", str(netlist)], cwd=ROOT,
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise MeasureError(f"measure.noise failed in {folder}: {done.stderr.strip()}")
@@ -451,7 +451,7 @@ def measure(args):
     noise = {}
     if not args.no_noise:
         for name, high in RANGES:
-            noise[high] = noise_of_pair(folder / f"noise_{name}")
+            noise[high] = noise_of_pair(folder / f"noise_{name}", netlist)
         parameters["NOISE_HIGH"] = noise[1] / math.sqrt(2)
         parameters["NOISE_LOW"] = noise[0] / math.sqrt(2)
     parameters["NOISE_ON"] = 0

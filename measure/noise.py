@@ -14,9 +14,11 @@ from measure.cli import MeasureError, Parser, figure, run
 BOLTZMANN = 1.380649e-23
 
 # The reset switch's own noise is the Cf reset term, and the sampling switches' the plate node's
-# kT C; neither is part of the sample's .noise sum
-RESET = "xdut.xintegrator.xfeedback.xmreset"
-SAMPLING_SWITCH = re.compile(r"^xdut\.xintegrator\.xbranch\d+\.xm(topp|topn|botref|botdum)$")
+# kT C; neither is part of the sample's .noise sum. Both are found by their terminals in the
+# run's cells, which an extracted cell renumbers.
+CELLS = "cells.spice"
+FEEDBACK = "xdut.xintegrator.xfeedback."
+BRANCH = re.compile(r"^xdut\.xintegrator\.xbranch(\d+)\.([^.]+)$")
 PIXEL = re.compile(r"^xdut\.xpixels\.xpixel\d+\.")
 UNITS = 16
 
@@ -85,6 +87,57 @@ def instance(name):
     # The kit wraps each device in a subcircuit whose one element ends the path
     path = re.sub(r"\.[a-z]sky130_fd_pr__\w+$", "", path)
     return path, letter
+
+
+def read_subcircuits(path):
+    """Elements of each subcircuit of a SPICE file, as {cell: [(element, nodes)]}, lowercased."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no cells file at {path}")
+    lines = []
+    for line in path.read_text().lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    circuits, cell = {}, None
+    for line in lines:
+        fields = line.split()
+        if fields[0] == ".subckt":
+            cell = fields[1]
+            circuits[cell] = []
+        elif fields[0] == ".ends":
+            cell = None
+        elif cell is not None and fields[0].startswith("x"):
+            words = [field for field in fields[1:] if "=" not in field]
+            circuits[cell].append((fields[0], words[:-1]))
+    return circuits
+
+
+def transistors(circuits, cell):
+    """Four-terminal kit devices of a cell, as {name: (drain, source)}."""
+    if cell not in circuits:
+        raise MeasureError(f"the cells file holds no subcircuit {cell}")
+    return {name: (nodes[0], nodes[2]) for name, nodes in circuits[cell]
+            if len(nodes) == 4}
+
+
+def switch_roles(path):
+    """Names of the Cf reset's devices in the feedback cell, and of the branch's sampling
+    switches: the line switch on the top plate, MBOTREF and the plate dummy."""
+    circuits = read_subcircuits(path)
+    reset = {name for name, ends in transistors(circuits, "feedback").items() if set(ends) == {"vg", "out"}}
+    sampling = {}
+    for name, ends in transistors(circuits, "branch").items():
+        for kind, nets in [("line", {"top", "line"}), ("plate", {"bottom", "vref"}), ("dummy", {"bottom"})]:
+            if set(ends) == nets:
+                sampling[name] = kind
+    if not reset:
+        raise MeasureError(f"{path}: the feedback cell has no device between vg and out")
+    missing = {"line", "plate", "dummy"} - set(sampling.values())
+    if missing:
+        raise MeasureError(f"{path}: the branch has no {', '.join(sorted(missing))} switch")
+    return reset, set(sampling)
 
 
 @dataclass
@@ -291,7 +344,7 @@ class Pair:
     probe is the first two terms. The replica, the bias and the OTA reach both instants, so
     each is weighted by |a1 + a2 exp(j 2 pi f (t2 - t1))|^2 with its two responses."""
 
-    def __init__(self, folder, delay):
+    def __init__(self, folder, delay, cells=None):
         folder = Path(folder)
         circuit = read_circuit(folder / "noise_circuit.txt")
         spectra = {name: read_spectra(folder / f"noise_{name}.raw") for name in NOISE_FILES}
@@ -321,11 +374,16 @@ class Pair:
         self.dark = {path for path in self.sampled if is_dark(path, spectra["sampled"].letters[path])}
         if not self.dark:
             raise MeasureError("noise_sampled.raw holds no photodiode")
-        if not any(path.startswith(RESET) for path in self.sampled):
-            raise MeasureError(f"noise_sampled.raw holds no device under {RESET}")
-        switches = [path for path in self.sampled if SAMPLING_SWITCH.match(path)]
-        if len(switches) != 4 * UNITS:
-            raise MeasureError(f"noise_sampled.raw holds {len(switches)} sampling switches, not {4 * UNITS}")
+        reset, sampling = switch_roles(cells or folder / CELLS)
+        self.reset = {FEEDBACK + name for name in reset}
+        missing = self.reset - set(self.sampled)
+        if missing:
+            raise MeasureError(f"noise_sampled.raw lacks the Cf reset's {', '.join(sorted(missing))}")
+        self.switches = {path for path in self.sampled
+                         if BRANCH.match(path) and BRANCH.match(path).group(2) in sampling}
+        if len(self.switches) != len(sampling) * UNITS:
+            raise MeasureError(f"noise_sampled.raw holds {len(self.switches)} sampling switches, "
+                               f"not {len(sampling) * UNITS}")
 
         # Each shared group acts as one unit source with a response at each instant. Its
         # density is the one that best gives the group's measured densities at both, so it
@@ -364,7 +422,7 @@ class Pair:
         for path, density in self.sampled.items():
             if path in self.dark:
                 result["dark"][path] = float(np.dot(density, plain))
-            elif not path.startswith(shared + (RESET,)) and not SAMPLING_SWITCH.match(path):
+            elif not path.startswith(shared) and path not in self.reset and path not in self.switches:
                 result["sampled"][path] = float(np.dot(density, plain))
         for path, density in self.held.items():
             if not path.startswith(shared):
@@ -414,6 +472,7 @@ def parser():
     result.add_argument("--delay", type=float, default=187.5e-9,
                         help="phi1e opening to the fall of valid in s (default 187.5e-9)")
     result.add_argument("--contributors", type=int, default=3, help="devices named for each term (default 3)")
+    result.add_argument("--cells", help=f"the run's cell netlist (default {CELLS} in the folder)")
     return result
 
 
@@ -421,7 +480,7 @@ def measure(args):
     spacings = args.spacing or [5e-6, 1e-3]
     if any(spacing <= 0 for spacing in spacings) or args.delay <= 0 or args.contributors < 1:
         raise MeasureError("spacings, delay and the contributor count must be positive")
-    pair = Pair(args.folder, args.delay)
+    pair = Pair(args.folder, args.delay, args.cells)
 
     lines = [figure("cs_ff", 1e15 * pair.cs, 2), figure("plate_ff", 1e15 * pair.plate, 2),
              figure("cf_ff", 1e15 * pair.cf, 2), figure("cp_ff", 1e15 * pair.cp, 2),

@@ -33,15 +33,16 @@ xfeedback vdd vss vg vout vref phi1 phi1_b range_q cfb_vg cfb_out feedback
 vloop vg ota_in 0
 xota vdd vss vref ota_in vout vbn vbn_cas vbp vbp_cas ota
 
-* wire loads between blocks, estimated; the drawn OTA and capacitor array bring their own from extraction
-* vg: summing bus over the sixteen branches; phase nets: one track past every branch
-cwire_vg vg vss 100f
+* Wire loads between blocks, estimated. The drawn cells bring their own from extraction, the
+* branches' vg and phase buses among them (eight branches abut in each of two rows). Left are
+* the runs from the two rows to the OTA and feedback cell, and from the phase generator.
+cwire_vg vg vss 30f
 cwire_vout vout vss 50f
-cwire_phi1 phi1 vss 80f
-cwire_phi1_b phi1_b vss 80f
-cwire_phi1e_b phi1e_b vss 80f
-cwire_phi2 phi2 vss 80f
-cwire_phi2_b phi2_b vss 80f
+cwire_phi1 phi1 vss 30f
+cwire_phi1_b phi1_b vss 30f
+cwire_phi1e_b phi1e_b vss 30f
+cwire_phi2 phi2 vss 30f
+cwire_phi2_b phi2_b vss 30f
 cwire_top0 top0 vss 5f
 cwire_top1 top1 vss 5f
 cwire_top2 top2 vss 5f

@@ -18,7 +18,9 @@ import plots  # noqa: E402
 
 SCRIPT = ROOT / "doc" / "plots" / "plots.py"
 PNGS = ["transfer.png", "inl.png", "settle.png", "wake.png", "noise.png"]
-CELLS_EXTRACTED = "* The cells of bench x\n* caparray, extracted by Magic\n* ota, extracted by Magic\n* bias\n* branch\n"
+CELLS_EXTRACTED = ("* The cells of bench x\n* caparray, extracted by Magic\n* ota, extracted by Magic\n"
+                   "* bias, extracted by Magic\n* branch, extracted by Magic\n* feedback, extracted by Magic\n"
+                   "* reference, extracted by Magic\n* pixel\n* phases\n")
 INL_LEVELS = {1: -0.6e-3, 0: 0.3e-3}
 SETTLE_ERRORS = {1: [0.2e-3, -0.45e-3], 0: [0.1e-3, 0.3e-3]}
 
@@ -155,7 +157,7 @@ def test_run_reads_corner_range_and_source(tmp_path):
     folder = run_folder(tmp_path, "noise", "case", temp=70, range_high=0, post="noise_uv = 1\n")
     run = plots.Run(folder)
     assert (run.corner, run.vdd, run.temp, run.range_high) == ("tt", 1.8, 70.0, 0)
-    assert run.source == "OTA and capacitor array extracted, other blocks schematic"
+    assert run.source == "six drawn cells extracted, pixels, line sinks and phases schematic"
     assert run.where() == "tt (1.8 V, 70 C), low range"
 
 
@@ -167,7 +169,7 @@ def test_script_draws_every_plot(runs, tmp_path):
     assert done.returncode == 0, done.stderr
     assert sorted(path.name for path in out.iterdir()) == sorted(PNGS)
     for line in done.stdout.splitlines():
-        assert "OTA and capacitor array extracted" in line
+        assert "six drawn cells extracted" in line
     assert all((out / name).stat().st_size < 60_000 for name in PNGS)
 
 
@@ -209,9 +211,10 @@ def test_post_script_disagreement_fails(runs, tmp_path):
     assert "against 1.2000 mV from the post script" in done.stderr
 
 
-def test_schematic_ota_fails(runs, tmp_path):
+@pytest.mark.parametrize("cell", ["ota", "branch"])
+def test_schematic_drawn_cell_fails(runs, tmp_path, cell):
     path = runs / "settle" / "spec" / "settle" / "tt_range_high_0_temp_27.0" / "cells.spice"
-    path.write_text(CELLS_EXTRACTED.replace("* ota, extracted by Magic", "* ota"))
+    path.write_text(CELLS_EXTRACTED.replace(f"* {cell}, extracted by Magic", f"* {cell}"))
     out = tmp_path / "doc"
     assert_failed(draw(runs, out), out)
 

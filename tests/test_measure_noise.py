@@ -1,6 +1,7 @@
 """Tests of measure.noise on weights with known integrals and on made-up bench output."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -26,6 +27,25 @@ DIODE = "onoise_d.xdut.xpixels.xpixel0.xdphoto.dsky130_fd_pr__diode_pw2nd_05v5"
 PIXEL_RESET = "onoise.m.xdut.xpixels.xpixel0.xmreset.msky130_fd_pr__pfet_01v8"
 SAMPLING = [f"onoise.m.xdut.xintegrator.xbranch{unit}.xm{name}.msky130_fd_pr__pfet_01v8_lvt"
             for unit in range(16) for name in ["topp", "topn", "botref", "botdum"]]
+
+
+# The two cells whose switches the measure finds by their terminals, as the schematic names them
+CELLS = """.subckt branch vdd vss line vref vg top bottom sel phi1 phi1_b phi1e_b phi2 phi2_b
+XMTOPN top sample_en line vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XMTOPP top sample_b line vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1
++ mult=1 m=1
+XMTOPREF top top_ref_b vref vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1
+XMBOTREF bottom phi1e_b vref vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1
+XMBOTVG bottom phi2_b vg vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1
+XMBOTDUM bottom phi2 bottom vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.5 nf=1
+.ends
+.subckt feedback vdd vss vg out vref phi1 phi1_b range_q cfb_vg cfb_out
+XMRESETN vg phi1 out vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+XMRESETP vg phi1_b out vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1
+XMBVG cfb_vg range_b vg vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1
+XCLOAD0 out vss sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6 MF=1 m=1
+.ends
+"""
 
 
 def cf_of(range_high):
@@ -175,7 +195,8 @@ class Bench:
         tiny = np.full_like(GRID, 1e-30)
         self.held = held or {OTA: 4e-17 * flat, SWITCH: 1e-17 * flat, REPLICA: 1e-17 * flat, BIAS: 1e-17 * flat}
         self.sampled = sampled or {FOLLOWER: 2e-17 * flat, DIODE: 1e-17 * flat, PIXEL_RESET: 1e-17 * flat,
-                                   RESET: 1e-17 * flat, REPLICA: 4e-17 * flat, BIAS: tiny, OTA: 1e-18 * flat}
+                                   RESET: 1e-17 * flat, SWITCH: 1e-17 * flat, REPLICA: 4e-17 * flat, BIAS: tiny,
+                                   OTA: 1e-18 * flat}
         # The sampling switches are in the run, and left out of its sum
         self.sampled.update({name: 5e-17 * flat for name in SAMPLING})
         self.circuit = {"kelvin": kelvin, "range_high": range_high, "cs": CS, "plate": plate, "cf": cf, "cp": cp,
@@ -191,6 +212,8 @@ class Bench:
         }
 
     def write(self, skip=()):
+        if "cells" not in skip:
+            (self.folder / "cells.spice").write_text(CELLS)
         if "circuit" not in skip:
             lines = [f"{key} {value:g}" for key, value in self.circuit.items()]
             (self.folder / "noise_circuit.txt").write_text("\n".join(lines) + "\n")
@@ -260,7 +283,7 @@ def test_shared_vref_in_the_low_range(tmp_path, measure):
         cf = cf_of(range_high)
         bench = Bench(tmp_path / str(range_high), range_high,
                       held={OTA: zero, SWITCH: zero, REPLICA: (1 + CP / cf) ** 2 * slow, BIAS: zero},
-                      sampled={FOLLOWER: zero, DIODE: zero, PIXEL_RESET: zero, RESET: zero,
+                      sampled={FOLLOWER: zero, DIODE: zero, PIXEL_RESET: zero, RESET: zero, SWITCH: zero,
                                REPLICA: ((16 * CS + CP) / cf) ** 2 * slow, BIAS: zero, OTA: zero})
         bench.folder.mkdir()
         result = measure("noise", bench.write(), "--spacing", "1e-3")
@@ -281,7 +304,7 @@ def test_spacing_order(tmp_path, measure):
     assert first.figures["noise_uv"] == max(first.figures["pair_5us_uv"], first.figures["pair_1ms_uv"])
 
 
-@pytest.mark.parametrize("skip", ["circuit", "held", "sampled", "vref_held", "vbn_sample", "ota_held"])
+@pytest.mark.parametrize("skip", ["cells", "circuit", "held", "sampled", "vref_held", "vbn_sample", "ota_held"])
 def test_missing_file_fails(tmp_path, measure, failed, skip):
     failed(measure("noise", Bench(tmp_path).write(skip=(skip,))))
 
@@ -314,6 +337,44 @@ def test_missing_sampling_switch_fails(tmp_path, measure, failed):
     bench = Bench(tmp_path)
     del bench.sampled[SAMPLING[5]]
     failed(measure("noise", bench.write()))
+
+
+def test_extracted_cells_read_alike(tmp_path, measure):
+    """Extraction renumbers the devices; the switches are the same ones by their terminals."""
+    names = {"xmtopn": "x10", "xmtopp": "x8", "xmtopref": "x1", "xmbotref": "x11", "xmbotvg": "x2",
+             "xmbotdum": "x15", "xmresetn": "x3", "xmresetp": "x0", "xmbvg": "x5"}
+    (tmp_path / "schematic").mkdir()
+    schematic = measure("noise", Bench(tmp_path / "schematic").write())
+
+    (tmp_path / "extracted").mkdir()
+    bench = Bench(tmp_path / "extracted")
+    cells = CELLS
+    for old, new in names.items():
+        cells = re.sub(rf"^{old.upper()} ", f"{new.upper()} ", cells, flags=re.MULTILINE)
+    bench.sampled = {re.sub(r"\.(xm\w+)\.m", lambda match: f".{names.get(match.group(1), match.group(1))}.m", name)
+                     if "xintegrator" in name else name: density for name, density in bench.sampled.items()}
+    bench.held = {re.sub(r"\.(xm\w+)\.m", lambda match: f".{names.get(match.group(1), match.group(1))}.m", name)
+                  if "xintegrator" in name else name: density for name, density in bench.held.items()}
+    folder = bench.write()
+    (folder / "cells.spice").write_text(cells)
+    extracted = measure("noise", folder)
+    assert schematic.returncode == 0 and extracted.returncode == 0
+    assert extracted.figures["noise_uv"] == schematic.figures["noise_uv"]
+
+
+def test_cells_given_apart(tmp_path, measure):
+    (tmp_path / "run").mkdir()
+    folder = Bench(tmp_path / "run").write(skip=("cells",))
+    (tmp_path / "netlist.spice").write_text(CELLS)
+    result = measure("noise", folder, "--cells", str(tmp_path / "netlist.spice"))
+    assert result.returncode == 0, result.stderr
+
+
+def test_branch_without_its_dummy_fails(tmp_path, measure, failed):
+    folder = Bench(tmp_path).write()
+    cells = (folder / "cells.spice").read_text()
+    (folder / "cells.spice").write_text(re.sub(r"^XMBOTDUM .*\n", "", cells, flags=re.MULTILINE))
+    failed(measure("noise", folder))
 
 
 def test_plate_below_cs_fails(tmp_path, measure, failed):

@@ -32,7 +32,7 @@ FORMULA_TERMS = ["sampling", "reset"]
 NOISE_LIMIT_UV = 250
 FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 RUN_LINE = re.compile(r"^\* run at (\w+), ([\d.]+) V, (-?[\d.]+) C$")
-DRAWN = ["caparray", "ota"]
+DRAWN = ["bias", "branch", "caparray", "feedback", "ota", "reference"]
 
 # Figure style
 WIDTH, HEIGHT, DPI = 6.0, 4.0, 100
@@ -85,8 +85,8 @@ def netlist_source(path):
         raise PlotError(f"{path} names no cell")
     extracted = sorted(name for name, mark in headers if mark)
     if extracted != DRAWN:
-        raise PlotError(f"{path} has {', '.join(extracted) or 'no cell'} extracted, not the OTA and capacitor array")
-    return "OTA and capacitor array extracted, other blocks schematic"
+        raise PlotError(f"{path} has {', '.join(extracted) or 'no cell'} extracted, not {', '.join(DRAWN)}")
+    return "six drawn cells extracted, pixels, line sinks and phases schematic"
 
 
 def read_figures(path):

@@ -1,0 +1,291 @@
+# bias: iref mirror, bias diodes, sleep clamps and the wake boost in rows of fingers
+
+set out build/layout/bias.gds
+
+drc off
+snap internal
+cellname rename (UNNAMED) bias
+load bias
+
+proc p {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# source/drain length, the 0.29 um that the schematic's junction areas assume
+set sd 0.29
+set stripes {}
+set pads [dict create]
+set rails [dict create]
+
+# one m3 strap per net, left of the rows
+set nets {vss vdd vbn vbn_cas vbp vbp_cas iref bias_en sleep sink_p sink_pc src_nc boost_src wake_timer}
+set ports {vdd vss iref bias_en vbn vbn_cas vbp vbp_cas}
+set strap [dict create]
+foreach net $nets {
+    dict set strap $net [expr {-3.0 - 1.0 * [lsearch $nets $net]}]
+}
+
+# patterns
+proc repeat {items count} {
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {set result [concat $result $items]}
+    return $result
+}
+proc sources {drains source} {
+    set result [list $source]
+    foreach drain $drains {lappend result $drain $source}
+    return $result
+}
+
+# Gate head past the diffusion. Gates under 0.33 um get a wider head for the contact, and
+# neighbouring heads of one net are joined, since they would sit closer than the poly spacing.
+proc head {gx gx1 y0 y1 side net} {
+    global heads
+    set grow [expr {max(0.0, (0.33 - ($gx1 - $gx)) / 2)}]
+    set mid [expr {($gx + $gx1) / 2}]
+    set half [expr {max(0.085, ($gx1 - $gx) / 2 - 0.08)}]
+    if {$side eq "top"} {
+        set ya [expr {$y1 + 0.22}]
+        set yb [expr {$y1 + 0.63}]
+        set yc [expr {$y1 + 0.3}]
+    } else {
+        set ya [expr {$y0 - 0.63}]
+        set yb [expr {$y0 - 0.22}]
+        set yc [expr {$y0 - 0.55}]
+    }
+    p poly [expr {$gx - $grow}] $ya [expr {$gx1 + $grow}] $yb
+    p pc [expr {$mid - $half}] $yc [expr {$mid + $half}] [expr {$yc + 0.25}]
+    p li [expr {$mid - $half - 0.08}] $yc [expr {$mid + $half + 0.08}] [expr {$yc + 0.25}]
+    dict lappend heads $side [list [expr {$gx - $grow}] [expr {$gx1 + $grow}] $ya $yb $net]
+}
+
+# one diffusion island: one net per source/drain region, one {net side} per finger
+proc island {kind x0 y0 w l sdnets gates {dummies {bottom bottom}}} {
+    global sd stripes pads heads
+    switch $kind {
+        nfet    {set diff ndiff; set cont ndc; set fet nfet}
+        nfetlvt {set diff ndiff; set cont ndc; set fet nfetlvt}
+        pfet    {set diff pdiff; set cont pdc; set fet pfet}
+        pfetlvt {set diff pdiff; set cont pdc; set fet pfetlvt}
+    }
+    set heads [dict create]
+    set pitch [expr {$l + $sd}]
+    set fingers [llength $gates]
+    set x1 [expr {$x0 + ($fingers + 1) * $sd + $fingers * $l}]
+    set y1 [expr {$y0 + $w}]
+    p $diff $x0 $y0 $x1 $y1
+
+    set i 0
+    foreach net $sdnets {
+        set cx [expr {$x0 + $i * $pitch}]
+        p li [expr {$cx + 0.06}] [expr {$y0 + 0.02}] [expr {$cx + 0.23}] [expr {$y1 - 0.02}]
+        p $cont [expr {$cx + 0.06}] [expr {$y0 + 0.1}] [expr {$cx + 0.23}] [expr {$y1 - 0.1}]
+        p mcon [expr {$cx + 0.06}] [expr {$y0 + 0.1}] [expr {$cx + 0.23}] [expr {$y1 - 0.1}]
+        lappend stripes [list [expr {$cx + 0.015}] $net]
+        incr i
+    }
+
+    set i 0
+    foreach gate $gates {
+        lassign $gate net side
+        set gx [expr {$x0 + $sd + $i * $pitch}]
+        set gx1 [expr {$gx + $l}]
+        p $fet $gx $y0 $gx1 $y1
+        if {$side eq "top"} {
+            p poly $gx [expr {$y0 - 0.13}] $gx1 $y0
+            p poly $gx $y1 $gx1 [expr {$y1 + 0.63}]
+        } else {
+            p poly $gx $y1 $gx1 [expr {$y1 + 0.13}]
+            p poly $gx [expr {$y0 - 0.63}] $gx1 $y0
+        }
+        head $gx $gx1 $y0 $y1 $side $net
+        dict set pads $side $net
+        incr i
+    }
+
+    # poly dummies on the field, tied to the gate strip of their side
+    foreach side $dummies gx [list [expr {$x0 - 0.1 - $l}] [expr {$x1 + 0.1}]] {
+        if {$side eq ""} continue
+        set gx1 [expr {$gx + $l}]
+        if {$side eq "top"} {
+            p poly $gx [expr {$y0 - 0.13}] $gx1 [expr {$y1 + 0.63}]
+        } else {
+            p poly $gx [expr {$y0 - 0.63}] $gx1 [expr {$y1 + 0.13}]
+        }
+        head $gx $gx1 $y0 $y1 $side [dict get $pads $side]
+    }
+
+    dict for {side list} $heads {
+        set list [lsort -real -index 0 $list]
+        foreach a [lrange $list 0 end-1] b [lrange $list 1 end] {
+            if {[lindex $a 4] eq [lindex $b 4] && [lindex $b 0] - [lindex $a 1] < 0.5} {
+                p poly [lindex $a 1] [lindex $a 2] [lindex $b 0] [lindex $a 3]
+            }
+        }
+    }
+    return $x1
+}
+
+# via stacks
+proc via12 {x y} {
+    p m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    p m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    p via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via23 {x y} {
+    p m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    p m3 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+    p via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# close a row: m2 rails above it, m1 stripes up to their own rails, gate strips on li to theirs
+proc channel {y0 w nets xright} {
+    global stripes pads rails strap
+    set y1 [expr {$y0 + $w}]
+    set base [expr {$y1 + 1.0}]
+    set top [expr {$base + 0.8 * [llength $nets] - 0.4}]
+    set row [dict create]
+    set i 0
+    foreach net $nets {
+        set y [expr {$base + 0.8 * $i}]
+        p m2 [expr {[dict get $strap $net] - 0.2}] $y $xright [expr {$y + 0.4}]
+        via23 [dict get $strap $net] [expr {$y + 0.2}]
+        dict set row $net [expr {$y + 0.2}]
+        dict lappend rails $net [expr {$y + 0.2}]
+        incr i
+    }
+
+    foreach stripe $stripes {
+        lassign $stripe x net
+        p m1 $x [expr {$y0 + 0.04}] [expr {$x + 0.26}] [expr {[dict get $row $net] + 0.16}]
+        via12 [expr {$x + 0.13}] [dict get $row $net]
+    }
+    set stripes {}
+
+    # the bottom strip is taken up at x = -0.8, the top one at x = -1.6
+    foreach side {bottom top} xg {-0.8 -1.6} xs {-1.25 -1.7} {
+        if {![dict exists $pads $side]} continue
+        set net [dict get $pads $side]
+        set ys [expr {$side eq "top" ? $y1 + 0.3 : $y0 - 0.55}]
+        p li $xs $ys [expr {$xright + 1.2}] [expr {$ys + 0.25}]
+        p mcon [expr {$xg + 0.045}] [expr {$ys + 0.04}] [expr {$xg + 0.215}] [expr {$ys + 0.21}]
+        p m1 $xg [expr {$ys - 0.02}] [expr {$xg + 0.26}] [expr {[dict get $row $net] + 0.16}]
+        via12 [expr {$xg + 0.13}] [dict get $row $net]
+    }
+    set pads [dict create]
+    return $top
+}
+
+# substrate or well tap strip, tied to its strap
+proc tap {kind y x1 x2 net} {
+    global strap rails
+    if {$kind eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
+    p $diff $x1 $y $x2 [expr {$y + 0.5}]
+    p li [expr {$x1 + 0.04}] [expr {$y + 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.335}]
+    p $cont [expr {$x1 + 0.12}] [expr {$y + 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.335}]
+    p mcon [expr {$x1 + 0.12}] [expr {$y + 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.335}]
+    set xs [dict get $strap $net]
+    p m1 [expr {$xs - 0.13}] [expr {$y + 0.09}] [expr {$x2 - 0.09}] [expr {$y + 0.41}]
+    via12 $xs [expr {$y + 0.25}]
+    via23 $xs [expr {$y + 0.25}]
+    dict lappend rails $net [expr {$y + 0.25}]
+}
+
+set width 34.0
+set well 17.0
+
+# vbn mirror row
+# The two diodes share the middle drain, and each group of four sinks is split about them.
+set y 0.0
+tap p $y -2.0 $width vss
+set y 1.5
+set drains {sink_p sink_pc vbn sink_pc sink_p}
+set right [island nfet 0 $y 2.0 2.0 [sources $drains vss] [repeat {{vbn bottom}} 10]]
+set top [channel $y 2.0 {vss sink_p sink_pc vbn} [expr {$right + 2.5}]]
+
+# switches and sleep clamps
+# Islands gated from the top strip are aligned to the row's top edge, where that strip runs.
+set y [expr {$top + 1.2}]
+set x 0
+set x [island nfet $x $y 0.5 0.15 {sleep vss} {{bias_en bottom}} {"" ""}]
+set x [island nfet [expr {$x + 0.6}] $y 2.0 0.15 {vbn iref} {{bias_en bottom}} {"" ""}]
+set x [island nfet [expr {$x + 0.6}] [expr {$y + 1.0}] 1.0 0.15 {iref vss vbn} {{sleep top} {sleep top}} {"" ""}]
+set x [island nfet [expr {$x + 0.6}] $y 1.0 0.15 {sink_p vbp} {{bias_en bottom}} {"" ""}]
+set x [island nfet [expr {$x + 0.6}] $y 1.0 0.15 {sink_pc vbp_cas} {{bias_en bottom}} {"" ""}]
+set x [island nfet [expr {$x + 0.6}] [expr {$y + 1.0}] 1.0 0.15 {vbn_cas vss} {{sleep top}} {"" ""}]
+set x [island nfet [expr {$x + 0.6}] [expr {$y + 1.58}] 0.42 0.15 {wake_timer vss} {{sleep top}} {"" ""}]
+set top [channel $y 2.0 {vss iref vbn vbn_cas sink_p sink_pc vbp vbp_cas sleep wake_timer bias_en} [expr {$x + 0.5}]]
+
+# timer capacitor and vbn_cas diode
+set y [expr {$top + 1.2}]
+set x [island nfet 0 $y 4.0 4.0 {vss vss vss vss} {{wake_timer bottom} {wake_timer bottom} {wake_timer bottom}} {"" ""}]
+set x [island nfet [expr {$x + 0.6}] [expr {$y + 3.0}] 1.0 2.71 {vbn_cas vss} {{vbn_cas top}} {"" ""}]
+set top [channel $y 4.0 {vss wake_timer vbn_cas} [expr {$x + 0.5}]]
+
+set y [expr {$top + 0.7}]
+tap p $y -2.0 $width vss
+
+# vbn filter
+set y [expr {$y + 1.5}]
+set right [island nfet 0 $y 24.0 10.0 {vss vss vss vss} [repeat {{vbn bottom}} 3] {"" ""}]
+set top [channel $y 24.0 {vss vbn} [expr {$right + 0.5}]]
+
+set y [expr {$top + 0.7}]
+tap p $y -2.0 $width vss
+
+# n-well for every pfet, tapped at both ends
+set well_bottom [expr {$y + 1.2}]
+set y [expr {$well_bottom + 0.5}]
+tap n $y -2.0 $well vdd
+
+# vbp diode, vbn_cas source and boost
+set y [expr {$y + 1.6}]
+set x [island pfet 0 $y 4.0 1.0 {vdd vbp vdd} {{vbp bottom} {vbp bottom}}]
+set x [island pfet [expr {$x + 1.7}] $y 4.0 1.0 {vbn_cas src_nc} {{vbp bottom}} {"" ""}]
+set x [island pfet [expr {$x + 0.6}] $y 4.0 1.0 {boost_src vbn} {{wake_timer top}} {"" ""}]
+set top [channel $y 4.0 {vdd vbp src_nc vbn_cas boost_src vbn wake_timer} [expr {$x + 0.5}]]
+
+# inverter, clamps, sleep switches and timer pull-up
+set y [expr {$top + 1.2}]
+set x [island pfet 0 $y 1.0 0.15 {sleep vdd vbp} {{bias_en bottom} {bias_en bottom}} {"" ""}]
+set x [island pfet [expr {$x + 0.6}] $y 1.0 0.15 {vdd vbp_cas} {{bias_en bottom}} {"" ""}]
+set x [island pfet [expr {$x + 0.6}] $y 1.0 0.15 {src_nc vdd boost_src} {{sleep top} {sleep top}} {"" ""}]
+set x [island pfet [expr {$x + 0.6}] [expr {$y + 0.58}] 0.42 8.0 {vdd wake_timer} {{sleep top}} {"" ""}]
+set top [channel $y 1.0 {vdd sleep vbp vbp_cas src_nc boost_src wake_timer bias_en} [expr {$x + 0.5}]]
+
+# vbp_cas diode
+set y [expr {$top + 1.2}]
+set x [island pfetlvt 0 $y 1.0 0.52 {vdd vbp_cas} {{vbp_cas bottom}}]
+set top [channel $y 1.0 {vdd vbp_cas} [expr {$x + 1.5}]]
+
+set y [expr {$top + 0.7}]
+tap n $y -2.0 $well vdd
+p nwell -2.5 $well_bottom [expr {$well + 0.5}] [expr {$y + 1.0}]
+
+# straps over every rail of their net, ports labelled on them
+foreach net $nets {
+    set ys [lsort -real [dict get $rails $net]]
+    set x [dict get $strap $net]
+    p m3 [expr {$x - 0.25}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.25}] [expr {[lindex $ys end] + 0.6}]
+}
+foreach net $ports {
+    set y [lindex [lsort -real [dict get $rails $net]] 0]
+    set x [dict get $strap $net]
+    box ${x}um ${y}um ${x}um ${y}um
+    label $net c metal3
+}
+port makeall
+
+drc on
+select top cell
+drc check
+drc catchup
+puts "drc_count: [drc listall count total]"
+foreach {why boxes} [drc listall why] {
+    puts "drc: $why ([llength $boxes]) at [lrange $boxes 0 3]"
+}
+
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
