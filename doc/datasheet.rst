@@ -12,8 +12,9 @@ signal pass with the same seed, eight measurements each, and the difference of t
 is the compressed measurement. The block sleeps between frames.
 
 The analog part is transistor level (pixel array, bias, reference, OTA, capacitor array,
-switches and phase generator), and the sequencer with its 16-bit LFSR is SystemVerilog. The OTA
-and the capacitor array are drawn in Magic.
+switches and phase generator), and the sequencer with its 16-bit LFSR is SystemVerilog. Six
+cells are drawn in Magic: the OTA, the capacitor array, the switch branch, the feedback cell,
+the reference and the bias.
 
 Pins
 ----
@@ -185,13 +186,13 @@ Results
 -------
 
 The figures are those of the README (section Results) and come from the last CI run, a
-clean-clone run of ``.ci/run`` at commit 35f780b, which runs ``signoff run`` on the readout's
+clean-clone run of ``.ci/run`` at commit a5cd451, which runs ``signoff run`` on the readout's
 configuration and on the drawn cells' own. The readout's configuration ended in SIGNOFF OPEN,
-because the noise row is missed and stands in signoff/pending; the drawn cells' ended in
+because the noise row is missed and stands in signoff/pending; the six drawn cells' ended in
 SIGNOFF PASS.
-In every transistor bench the OTA and the capacitor array are simulated from their extracted
-layouts (capacitance only) and every other block from its schematic, which the table calls
-"core extracted". The frame, wake, power and model benches also run the sequencer's RTL in
+In every transistor bench the six drawn cells are simulated from their extracted layouts
+(capacitance only) and the pixels, line sinks and phase generator from their schematics, which
+the table calls "six cells extracted". The frame, wake, power and model benches also run the sequencer's RTL in
 Icarus through ngspice's d_cosim (marked RTL). The worst figure over the corners and ranges is
 given.
 
@@ -207,161 +208,186 @@ given.
      - Run
    * - Correlated-pair error of the whole circuit at typical (function_typical)
      - 4 mV
-     - 0.56 mV
+     - 0.59 mV
      - tt
-     - core extracted, RTL
-     - CI, 35f780b
+     - six cells extracted, RTL
+     - CI, a5cd451
    * - Correlated-pair error of the whole circuit (function)
      - 4 mV
-     - 0.65 mV
+     - 0.74 mV
      - ff_hot
-     - core extracted, RTL
-     - CI, 35f780b
+     - six cells extracted, RTL
+     - CI, a5cd451
    * - INL after a best-line fit
      - 2 mV
-     - 0.66 mV
+     - 0.52 mV
      - ff_hot, low range
-     - core extracted
-     - CI, 35f780b
+     - six cells extracted
+     - CI, a5cd451
    * - Low-range over high-range gain, 20 mismatch samples a corner
      - 1.98 to 2.02
-     - 1.9988 to 2.0015
+     - 1.9985 to 2.0014
      - every corner
-     - core extracted
-     - CI, 35f780b
+     - six cells extracted
+     - CI, a5cd451
    * - Settling error at the end of transfer
      - 0.5 mV
-     - 0.17 mV
+     - 0.21 mV
      - ff_hot, high range
-     - core extracted
-     - CI, 35f780b
+     - six cells extracted
+     - CI, a5cd451
    * - Settling error at ss, 1.62 V, 70 C
      - 0.5 mV
-     - 0.34 mV
+     - 0.40 mV
      - high range
-     - core extracted
-     - CI, 35f780b
+     - six cells extracted
+     - CI, a5cd451
    * - Output noise of the pair, all pixels selected
      - 250 uV
-     - 275.7 uV, missed
+     - 276.7 uV, missed
      - tt, 70 C, low range
-     - core extracted, estimate from .noise plus sampled kT/C
-     - CI, 7560298
+     - six cells extracted, estimate from .noise plus sampled kT/C
+     - CI, a5cd451
    * - Wake from power-down to the first settled transfer
      - 1000 ns
      - 875.46 ns
      - every corner
-     - core extracted, RTL
-     - CI, 35f780b
+     - six cells extracted, RTL
+     - CI, a5cd451
    * - OTA phase margin
      - 60 deg
-     - 68.3 deg
+     - 69.1 deg
      - ss_cold, low range, reset loop
-     - core extracted
-     - CI, 35f780b
+     - six cells extracted
+     - CI, a5cd451
    * - Active power, analog supply
      - 1.5 mW
      - 1.33 mW
      - tt
-     - core extracted, RTL
-     - CI, 35f780b
+     - six cells extracted, RTL
+     - CI, a5cd451
    * - Powered-down current, analog supply
      - 1 uA
      - 0.01 uA
      - tt
-     - core extracted, RTL
-     - CI, 35f780b
+     - six cells extracted, RTL
+     - CI, a5cd451
    * - Powered-down current, analog supply (stretch row)
      - 2 uA
      - 1.0 uA
      - ff_hot
-     - core extracted, RTL
-     - CI, 35f780b
+     - six cells extracted, RTL
+     - CI, a5cd451
    * - Model against the transistors on the held output (model_agreement)
      - 1.2 mV
-     - 0.61 mV
+     - 0.75 mV
      - ff_hot, low range
-     - model against core extracted, RTL
-     - CI, 35f780b
+     - model against six cells extracted, RTL
+     - CI, a5cd451
    * - Failed checks of the sequencer's bench around the model (logic_bench)
      - 0
      - 0
      - 
      - model, RTL
-     - CI, 35f780b
+     - CI, a5cd451
    * - Outputs unknown after reset in Icarus (logic_reset)
      - 0
      - 0
      - 
      - RTL
-     - CI, 35f780b
+     - CI, a5cd451
    * - Worst setup slack of the routed sequencer, 5% derate (flow_setup_slack)
      - 0 ns at least
      - 34.3 ns
      - slow and fast corners
      - routed sequencer
-     - CI, 35f780b
+     - CI, a5cd451
    * - Worst hold slack of the routed sequencer, 5% derate (flow_hold_slack)
      - 0 ns at least
      - 0.23 ns
      - slow and fast corners
      - routed sequencer
-     - CI, 35f780b
+     - CI, a5cd451
    * - Routing and antenna violations (flow_violations)
      - 0
      - 0
      - 
      - routed sequencer
-     - CI, 35f780b
+     - CI, a5cd451
    * - Logic power at 8 MHz over a frame (own row)
      - 0.1 mW
      - 0.060 mW
      - typical library
      - routed sequencer
-     - CI, 35f780b
+     - CI, a5cd451
    * - Logic current asleep, clock running into the gate (own row)
      - 0.3 uA
      - 0.19 uA
      - typical library
      - routed sequencer
-     - CI, 35f780b
+     - CI, a5cd451
    * - Active power, analog plus logic (goal)
      - 1.5 mW
      - 1.39 mW
      - tt
-     - core extracted, routed sequencer
-     - CI, 35f780b
+     - six cells extracted, routed sequencer
+     - CI, a5cd451
    * - Powered-down current, analog plus logic (goal)
      - 1 uA
      - 0.20 uA
      - tt
-     - core extracted, routed sequencer
-     - CI, 35f780b
+     - six cells extracted, routed sequencer
+     - CI, a5cd451
    * - Switch on-resistance, bottom plate to vref, bottom plate to vg, Cf reset
      - 10, 10, 5 kOhm
-     - 5.5, 5.5, 2.5 kOhm
+     - 5.3, 5.3, 2.4 kOhm
      - ss_cold, 0 C
-     - schematic
-     - CI, 35f780b
+     - extracted branch and feedback cell
+     - CI, a5cd451
    * - (Cf_a + Cf_b) / Cf_a of the drawn capacitor array alone
      - 1.98 to 2.02
      - 2.0021 to 2.0033
      - 20 mismatch samples
      - extracted layout
-     - CI, 35f780b
+     - CI, a5cd451
    * - Phase margin of the drawn OTA alone
      - 60 deg
      - 65.4 deg
      - ff_hot, low range, reset loop
      - extracted layout
-     - CI, 35f780b
+     - CI, a5cd451
+   * - Charge one branch takes from the summing node in a measurement, line at vref (own row)
+     - -1.5 to 1.5 fC
+     - -1.26 fC
+     - ff_hot, 70 C
+     - extracted layout
+     - CI, a5cd451
+   * - Charge the Cf reset leaves on the summing node as it opens (own row)
+     - -18 to 18 fC
+     - -11.5 fC
+     - ff_hot, 70 C, high range
+     - extracted layout
+     - CI, a5cd451
+   * - vref's error 125 ns into a transfer of sixteen full-scale top plates (own row)
+     - 0.5 mV
+     - 0.064 mV
+     - ss_cold, 70 C
+     - extracted layout
+     - CI, a5cd451
+   * - Bias lines within 1 mV after bias_en rises, from asleep (own row)
+     - 625 ns
+     - 593 ns
+     - ss_cold, 0 C
+     - extracted layout
+     - CI, a5cd451
 
-The noise row is missed in the low range, 275.7 uV at tt, 70 C against 250 uV, and the high
+The noise row is missed in the low range, 276.7 uV at tt, 70 C against 250 uV, and the high
 range gives 179 uV. The figure is an estimate from ``.noise`` in the sample and transfer states
 plus two terms by formula, because ngspice has no periodic noise analysis and its MOS switches
 give less than kT/C in ``.noise``: the Cf reset's kT/C, and the charge that bottom-plate
-sampling freezes, kT times each plate node's capacitance as measured in the circuit (124.0 fF
-with Cs 104.8 fF). The sampling and the Cf reset alone give 203 uV in the low range. The
+sampling freezes, kT times each plate node's capacitance as measured in the circuit (132.4 fF
+with Cs 104.9 fF, of which about 4.6 fF is junction that the extraction counts twice). The
+sampling and the Cf reset alone give 206 uV in the low range. The
 attempts on the other terms are recorded in the design notes (section Noise of the pair), and
 the row stands in signoff/pending.
 
@@ -374,12 +400,11 @@ Curves
 ------
 
 The curves are drawn by ``make datasheet-plots``, which runs each bench at tt through
-``signoff sim signoff/lucentblock.toml`` (no mismatch) and plots its raw files. The circuits
-are those of the CI run above, and as there the OTA and the capacitor array are extracted and
-every other block is schematic. Each picture names its run in its bottom line. The INL and
-settle pictures were drawn before those decks began their measurements 1 us sooner after the
-operating point, which moved none of their figures in the digits printed (design notes,
-Sign-off time), and they were not drawn again.
+``signoff sim signoff/lucentblock.toml`` (no mismatch) and plots its raw files. They were drawn
+from the circuits of commit 1db44fb, with the wake bench run again after its asleep hold was
+mended, and the layouts are the same at a5cd451. As in the CI run, the six drawn cells are
+extracted and the pixels, line sinks and phase generator are schematic. Each picture names its
+run in its bottom line.
 
 .. figure:: transfer.png
 
@@ -390,14 +415,14 @@ Sign-off time), and they were not drawn again.
 
 .. figure:: inl.png
 
-   Residual of the held output from its best line, both ranges: 0.31 mV (low range) and
-   0.28 mV (high range) at worst. inl bench at tt (1.8 V, 27 C), core extracted.
+   Residual of the held output from its best line, both ranges: 0.24 mV (low range) and
+   0.23 mV (high range) at worst. inl bench at tt (1.8 V, 27 C), six cells extracted.
 
 .. figure:: settle.png
 
    vout through a full-scale transfer, all pixels selected, with phi2 held to show the final
    value. The lower plot is the distance from that value, and the grey band is the 0.5 mV of
-   the settling row. The error at the end of transfer is 0.12 mV (low range) and 0.15 mV
+   the settling row. The error at the end of transfer is 0.07 mV (low range) and 0.19 mV
    (high range), and valid falls 62.5 ns later. settle bench at tt (1.8 V, 27 C), core
    extracted.
 
@@ -408,7 +433,7 @@ Sign-off time), and they were not drawn again.
    and into RESUME, each 1 ns before a rising clock edge (early) and 0.5 ns after one (late),
    from the levels that a long sleep leaves. The circle marks the end of the first transfer
    within 0.5 mV of the other readout (752 ns after an early release, 875 ns after a late one).
-   wake bench at tt (1.8 V, 27 C), core extracted, with the sequencer's RTL in Icarus.
+   wake bench at tt (1.8 V, 27 C), six cells extracted, with the sequencer's RTL in Icarus.
 
 .. figure:: noise.png
 
@@ -417,7 +442,7 @@ Sign-off time), and they were not drawn again.
    the plate nodes' capacitance frozen as the bottom plates open, "lines" the pixel followers
    and line sinks sampled with the lines, "held" the OTA and the switches at the fall of valid,
    "vref" the replica, "bias (vbn)" the bias block's diodes and "Cf reset" the kT/C left as
-   Cf's reset opens. noise bench at tt, core extracted, an estimate from ``.noise`` and the
+   Cf's reset opens. noise bench at tt, six cells extracted, an estimate from ``.noise`` and the
    two terms by formula.
 
 .. figure:: ota.png
@@ -430,6 +455,31 @@ Sign-off time), and they were not drawn again.
 
    The drawn capacitor array, 16 Cs, 8 Cf_a and 8 Cf_b units of 100 fF in a common centroid
    with a dummy ring, rendered the same way.
+
+.. figure:: branch.png
+   :width: 250px
+
+   One of the sixteen branches, 11.5 um wide (the array's column pitch), with the plate
+   switches and the dummy MBOTDUM in the vref well at the top and the buses running edge to
+   edge, rendered the same way.
+
+.. figure:: feedback.png
+   :width: 600px
+
+   The feedback cell: the Cf reset, range and park switches in a column, and the eight output
+   load units, rendered the same way.
+
+.. figure:: reference.png
+   :width: 600px
+
+   The reference: thirty replica sinks, followers and selects in three rows, and the vref
+   decoupling above them, rendered the same way.
+
+.. figure:: bias.png
+   :width: 400px
+
+   The bias: the vbn mirror row, the switches and clamps, the timer capacitor, the vbn filter
+   and the pfets in one well, rendered the same way.
 
 Using the block
 ---------------
@@ -459,11 +509,11 @@ from a row that selects nine pixels means that those nine pixels swung by 0.9 V 
 0.1 V each if they are equally lit.
 
 The low range doubles the gain, so a dim scene fills more of the ADC's range. Its noise at the
-output is higher (276 against 179 uV at tt, 70 C, in the noise row of the CI run), but referred
+output is higher (277 against 179 uV at tt, 70 C, in the noise row of the CI run), but referred
 to the summed swing it is lower. A scene whose pixels swing by more than 0.2 V needs the high
 range, because the low range saturates at 0.2 V per pixel with all sixteen selected.
 
-Asleep, the analog part draws 0.01 uA at tt (CI run, core extracted) and the logic's clock
+Asleep, the analog part draws 0.01 uA at tt (CI run, six cells extracted) and the logic's clock
 stops. A sleep inside INTEGRATE keeps the frame. A sleep during a pass aborts the pass, the
 frame is lost, and no sample disturbed by the sleep is flagged valid. start while busy is
 ignored, and start held through a sleep is served after WAKE or RESUME.

@@ -310,7 +310,9 @@ schematic: 875.46 ns in each, as for the kept design, with vref within 0.22 and 
 first sample at ss_cold. It was not run for attempt 8, whose transfers already miss the
 settling row.
 
-The row stays in signoff/pending with 275.7 uV. For a one-pole OTA the held term is about
+The row stays in signoff/pending with 275.7 uV, and 276.7 uV once the branch, feedback cell,
+reference and bias are extracted too (Drawing the switches, reference and bias, below). For a
+one-pole OTA the held term is about
 kT/(beta C_load) times the OTA's noise factor, with beta = 0.28 in the low range, fixed by Cs
 and Cf. Cutting it to the 72 uV that the row would need with the other terms as they are asks
 about 3.6 times the load, so 3.6 times the OTA's 0.86 mW within the same settling time, about
@@ -731,11 +733,12 @@ corners at 0 and 70 C.
 The worst case is ff_hot at 70 C for both charges (the branch unselected, the reset in the high
 range), ss_cold at 70 C for vref and ss_cold at 0 C for the extracted bias (70 C for its
 schematic). The figures are from ``signoff sim`` of each bench at the three corners, with
-``--schematic`` for the middle column. The planted fault draws MBOTDUM 4 um wide like MBOTVG.
+``--schematic`` for the middle column, and the CI run at a5cd451 gave the same extracted
+figures. The planted fault draws MBOTDUM 4 um wide like MBOTVG.
 LVS drops a shorted dummy, so it passes, but the branch then hands the summing node
 -5.30 fC at ff_hot, and branch_charge fails at ten of its twelve cases.
 
-Five things failed on the way:
+Six things failed on the way:
 
 * The reference's bench first read vref as phi2 fell. Sixteen top-plate switches turning off
   there kick vref by 2 mV through their gate overlap, which the held output never sees,
@@ -761,6 +764,13 @@ Five things failed on the way:
   high.
 * The feedback cell's load units carry 408 fF of m4-to-m3 coupling from out to vss around
   their plates, about 5% more load on the OTA.
+* Extraction renumbers devices, so measure.noise now finds the Cf reset and the sampling
+  switches by their terminals in the run's cell netlist (between vg and out in the feedback
+  cell; top to line, bottom to vref, and bottom to bottom in the branch). Its first parser
+  took every word without an "=" for a node, and xschem's junction expressions
+  (ad='int((nf+1)/2) * W/nf * 0.29') broke it on a schematic branch. The model bench at
+  ff_hot with the branch's schematic failed on it. Quoted and braced expressions are now
+  taken out first, and the tests' cell netlist carries them.
 
 The integrator's wire estimates shrank with the drawn branches, which now bring the summing
 bus and the phase buses across their rows: vg from 100 to 30 fF and each phase net from 80 to
@@ -774,6 +784,54 @@ extracted branches add their buses, plate wiring and the doubled junction to the
 in transfer, which lowers the feedback factor, and the feedback cell's coupling adds to the
 load. The error at the end of transfer is the tail of a slow component, 1.3 mV at 80 ns
 falling to 0.3 mV at 125 ns, so a few percent on its time constant shows.
+
+Against the CI run at 35f780b, where only the OTA and the capacitor array were extracted, the
+CI run at a5cd451 moved four more rows by more than a tenth of their margins. We ran the
+bench of each at its worst corner with one cell at a time back on its schematic (``signoff
+sim`` with that cell's layout key left out).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, case
+     - 35f780b
+     - a5cd451
+     - Branch schematic
+     - Feedback schematic
+   * - settling, ff_hot, high range
+     - 0.17 mV
+     - 0.21 mV
+     - 0.18 mV
+     - 0.19 mV
+   * - inl, ff_hot, low range
+     - 0.66 mV
+     - 0.52 mV
+     - 0.74 mV
+     - 0.56 mV
+   * - model_agreement, ff_hot
+     - 0.61 mV
+     - 0.75 mV
+     - 0.74 mV
+     - 0.71 mV
+   * - phase_margin, ss_cold, low range, reset loop
+     - 68.3 deg
+     - 69.1 deg
+     -
+     -
+
+Settling at ff_hot follows the same cause as at ss, 1.62 V, 70 C above. The low-range INL at
+ff_hot depends on how near the held output comes to the top of the OTA's swing (Switch charge
+pedestal above). The extracted branches give the summing node 0.23 fC more each per
+measurement than their schematic (-1.26 against -1.03 fC in branch_charge at ff_hot), which
+sets the held output about 4 mV lower. With them the INL reads 0.52 mV, and 0.74 mV with the
+branch's schematic. The model's
+error has no single cause. With the bias's schematic it reads 0.67 mV, with the integrator's
+old wire estimates (vg 100 fF, phase nets 80 fF) 0.69 mV, and with the reference's schematic
+0.76 mV. The model fits its parameters from the same circuit at the corner, so what moves is
+the part of the held output that it does not describe, and it stays within its 1.2 mV. The
+phase margin rose because the summing node's capacitance at the Cf reset fell from about 266 fF
+(the plan's figure at the review of the drawn core) to 219 fF (the noise bench's cp_reset at
+tt, 70 C, low range) with the smaller vg estimate, which moves the reset loop's second pole up.
 
 Sign-off time
 -------------

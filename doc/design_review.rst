@@ -226,7 +226,8 @@ schematic with the OTA and capacitor array extracted unless they say otherwise.
        the state just after phi1e opens, and measure.noise adds 2 x 16 kT C_plate / Cf^2 with
        the sampling switches out of the ``.noise`` sum. Three attempts on the OTA's held term
        are recorded in the design notes (Noise of the pair); the row stands in
-       signoff/pending at 275.7 uV.
+       signoff/pending at 275.7 uV, and at 276.7 uV (plate node 132.4 fF) with all six drawn
+       cells extracted in the CI run at a5cd451.
      - measure.noise known-answer test (157.6 uV for sixteen 120 fF nodes into 800 fF at
        300 K, 143.9 uV at 100 fF); row noise, pending.
    * - Wake: one release phase after 2.6 us asleep, short of the asleep levels; vref about

@@ -2,7 +2,9 @@ Recorded runs
 =============
 
 Two runs are too long or too wide for CI and are recorded here. Each names the make target that
-repeats it.
+repeats it. Both were made before the branch, feedback cell, reference and bias were drawn, with
+those four simulated from their schematics, and neither has been run again with the six drawn
+cells extracted.
 
 Frame under mismatch
 --------------------

@@ -10,10 +10,10 @@ runs' processes as last sampled, so a run shorter than the half second between s
 missed (one of the capacitor array's twenty ratio runs of about 0.4 s was). ngspice runs on one
 thread and the flow on two.
 
-The figures below are from the CI run of ``.ci/run`` on a clean clone at commit 35f780b on
-a machine with 8 cores. The readout's configuration ended in SIGNOFF OPEN, with the noise row
-its one open item in signoff/pending, and the two drawn cells' in SIGNOFF PASS. The run took
-17.4 minutes in all.
+The figures below are from the CI run of ``.ci/run`` on a clean clone at commit a5cd451 on
+a machine with 8 cores, with six drawn cells extracted in every bench of the readout. The
+readout's configuration ended in SIGNOFF OPEN, with the noise row its one open item in
+signoff/pending, and the six drawn cells' in SIGNOFF PASS. The run took 20.4 minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -24,79 +24,96 @@ its one open item in signoff/pending, and the two drawn cells' in SIGNOFF PASS. 
      - Longest run, s
    * - lucentblock, wake
      - 3 (four releases a run)
-     - 23.1
-     - 472
+     - 21.2
+     - 430
    * - lucentblock, gain
      - 60 (20 samples at each corner)
-     - 20.7
-     - 29
-   * - lucentblock, model
-     - 3 (seven decks a corner, three at a time)
-     - 19.6
-     - 401
+     - 20.9
+     - 30
    * - lucentblock, frame
      - 3
-     - 15.6
-     - 326
+     - 19.1
+     - 384
+   * - lucentblock, model
+     - 3 (seven decks a corner, three at a time)
+     - 17.8
+     - 357
    * - lucentblock, inl
      - 6
-     - 10.6
-     - 121
+     - 16.3
+     - 173
+   * - branch, branch_charge and its planted fault
+     - 24 (12 for the row, 12 for the fault)
+     - 15.2
+     - 45
+   * - feedback, feedback_charge
+     - 12
+     - 5.7
+     - 37
    * - lucentblock, settle
      - 8 (6 for settling, 2 for settling_slow_hot)
-     - 5.3
-     - 48
+     - 4.4
+     - 49
    * - lucentblock, power
      - 2
-     - 3.5
-     - 106
+     - 3.8
+     - 116
+   * - reference, reference_recovery
+     - 6
+     - 2.8
+     - 29
    * - lucentblock, noise
      - 4
-     - 2.4
-     - 38
+     - 2.5
+     - 44
    * - lucentblock, flow
      - 1 (on two cores)
-     - 2.1
-     - 126
-   * - lucentblock, planted faults (settle twice, logic, switches twice)
-     - 5
      - 1.7
-     - 46
+     - 100
    * - lucentblock, loop
      - 12
+     - 1.4
+     - 13
+   * - lucentblock, planted faults (settle twice, logic, switches twice)
+     - 5
+     - 1.1
+     - 29
+   * - six drawn cells, DRC and extraction
+     - 12
      - 1.0
-     - 7
-   * - lucentblock, logic
-     - 1
+     - 11
+   * - ota, loop
+     - 12
+     - 0.4
+     - 3
+   * - caparray, ratio and planted fault
+     - 42
+     - 0.2
+     - 2
+   * - bias, bias_settle
+     - 6
+     - 0.1
+     - 2
+   * - lucentblock, logic and switches
+     - 3
      - 0.1
      - 5
-   * - lucentblock, switches and extraction
-     - 4
-     - 0.0
-     - 1
-   * - ota, loop, DRC, extraction
-     - 14
-     - 0.4
-     - 7
-   * - caparray, ratio, planted fault, DRC, extraction
-     - 33
-     - 0.1
-     - 8
    * - tests and builds outside sign-off
      -
-     - 2.4
+     - 4.1
      -
 
-The whole of ``make check`` took 109.9 CPU-minutes. The longest single run was the wake bench
-at one corner, 7.9 minutes. On a machine with 2 cores the same work would take about half the
-CPU time plus the longest run, 63 minutes.
+The whole of ``make check`` took 139.9 CPU-minutes. The longest single run was the wake bench
+at one corner, 7.2 minutes. On a machine with 2 cores the same work would take about half the
+CPU time plus the longest run, 77 minutes.
 
-Against the run at 9f80b06 (177 CPU-minutes), the wake bench's four releases with
-chgtol=1e-15 take about twice the time points of its two releases before, and the model
-bench runs a second segment. The benches whose decks did not change (gain, frame, INL, settle,
-power, loop and the flow) took 45 to 60% less CPU time than at 9f80b06, which is the machine's
-speed (below), not the work. In an hour as slow as that of the run at 9f80b06 the same work
-would read about 190 CPU-minutes.
+Against the run at 35f780b (110 CPU-minutes), the four new configurations added 23.8
+CPU-minutes, most of it the branch's 24 runs. Its deck integrates a charge of about 1 fC over
+a measurement, so it runs with reltol=1e-5 and chgtol=1e-16 at steps of 0.1 ns. The larger
+extracted netlists cost the readout's benches about 10 CPU-minutes more: INL 16.3 against
+10.6, frame 19.1 against 15.6 and the model 17.8 against 19.6, while the gain bench, whose
+decks changed least, took 20.9 against 20.7. The tests took 4 minutes of wall time beside the
+sign-offs, against about 1.5 minutes alone.
 
 A failed sample of /proc (a stat line it cannot read, or a /proc that does not list the
 recorder itself) fails the CI run after ``make check`` has ended, so the table never shows
@@ -145,6 +162,11 @@ the same work. The CI runs made while the run times were cut (design notes, Sign
      - 110
      - SIGNOFF OPEN (noise pending), 316 tests passed; wake bench with four releases, model bench
        with two segments; 2-core estimate 63 minutes
+   * - a5cd451
+     - 20.4 minutes
+     - 140
+     - SIGNOFF OPEN (noise pending), 321 tests passed; six drawn cells extracted and four more
+       configurations; 2-core estimate 77 minutes
 
 In the run at 9f80b06 the INL and frame runs start first and end 8 and 11 minutes into the
 readout's sign-off, the gain runs fill the cores from about 4 to 13 minutes, and the settle,

@@ -109,7 +109,10 @@ def read_subcircuits(path):
         elif fields[0] == ".ends":
             cell = None
         elif cell is not None and fields[0].startswith("x"):
-            words = [field for field in fields[1:] if "=" not in field]
+            # nodes, then the model; parameters start at the first "=", after quoted or braced
+            # expressions (xschem writes ad='int((nf+1)/2) * W/nf * 0.29') are taken out
+            plain = re.sub(r"'[^']*'|\{[^}]*\}", "", line).replace("=", " = ").split()
+            words = plain[1:plain.index("=") - 1] if "=" in plain else plain[1:]
             circuits[cell].append((fields[0], words[:-1]))
     return circuits
 

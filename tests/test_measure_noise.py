@@ -31,13 +31,15 @@ SAMPLING = [f"onoise.m.xdut.xintegrator.xbranch{unit}.xm{name}.msky130_fd_pr__pf
 
 # The two cells whose switches the measure finds by their terminals, as the schematic names them
 CELLS = """.subckt branch vdd vss line vref vg top bottom sel phi1 phi1_b phi1e_b phi2 phi2_b
-XMTOPN top sample_en line vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XMTOPN top sample_en line vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' mult=1 m=1
 XMTOPP top sample_b line vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1
 + mult=1 m=1
 XMTOPREF top top_ref_b vref vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1
 XMBOTREF bottom phi1e_b vref vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1
 XMBOTVG bottom phi2_b vg vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1
-XMBOTDUM bottom phi2 bottom vref sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.5 nf=1
+XMBOTDUM bottom phi2 bottom vref sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 .subckt feedback vdd vss vg out vref phi1 phi1_b range_q cfb_vg cfb_out
 XMRESETN vg phi1 out vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1

@@ -27,43 +27,42 @@ noise and the OTA offset cancel.
 ## Results
 
 The figures below come from the sign-off run that CI makes (`signoff run
-signoff/lucentblock.toml`, run by `.ci/run` on a clean clone, commit 35f780b) at the locked
-corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). The OTA and the
-capacitor array are simulated from their extracted layouts, every other block from its
-schematic. The sequencer's figures come from its Icarus bench and from its routed layout
+signoff/lucentblock.toml`, run by `.ci/run` on a clean clone, commit a5cd451) at the locked
+corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Six drawn cells
+(the OTA, the capacitor array, the branch, the feedback cell, the reference and the bias) are
+simulated from their extracted layouts, and the pixels, line sinks and phase generator from
+their schematics. The sequencer's figures come from its Icarus bench and from its routed layout
 (OpenROAD, sky130hd). Every row is met except noise, which stands in signoff/pending, so the
-readout's configuration ends in SIGNOFF OPEN. The CI run took 17.4 minutes and 110 CPU-minutes
+readout's configuration ends in SIGNOFF OPEN. The CI run took 20.4 minutes and 140 CPU-minutes
 on 8 cores (doc/run_times.rst, where `.ci/run`'s table of each bench's CPU time is kept).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_typical (frame bench) | 4 mV | 0.56 mV | tt |
-| function (frame bench) | 4 mV | 0.65 mV | ff_hot |
-| inl | 2 mV | 0.66 mV | ff_hot, low range |
-| gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9988 to 2.0015 | every corner |
-| settling | 0.5 mV | 0.17 mV | ff_hot, high range |
-| settling_slow_hot (ss, 1.62 V, 70 C) | 0.5 mV | 0.34 mV | high range |
-| noise (estimate from .noise plus sampled kT/C) | 250 uV | 275.7 uV, unmet (pending) | tt, 70 C, low range (CI run at 7560298) |
+| function_typical (frame bench) | 4 mV | 0.59 mV | tt |
+| function (frame bench) | 4 mV | 0.74 mV | ff_hot |
+| inl | 2 mV | 0.52 mV | ff_hot, low range |
+| gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9985 to 2.0014 | every corner |
+| settling | 0.5 mV | 0.21 mV | ff_hot, high range |
+| settling_slow_hot (ss, 1.62 V, 70 C) | 0.5 mV | 0.40 mV | high range |
+| noise (estimate from .noise plus sampled kT/C) | 250 uV | 276.7 uV, unmet (pending) | tt, 70 C, low range |
 | wake (earliest and latest release, into WAKE and RESUME, from the asleep operating point) | 1000 ns | 875.46 ns | every corner |
-| phase_margin | 60 deg | 68.3 deg | ss_cold, low range, reset loop |
+| phase_margin | 60 deg | 69.1 deg | ss_cold, low range, reset loop |
 | active_power (analog supply) | 1.5 mW | 1.33 mW | tt |
 | sleep_current (analog supply) | 1 uA | 0.01 uA | tt |
 | sleep_current_fast, stretch | 2 uA | 1.0 uA | ff_hot |
-| model_agreement (model bench, both ranges) | 1.2 mV | 0.61 mV | ff_hot, low range (0.47 mV at the best corner) |
+| model_agreement (model bench, both ranges) | 1.2 mV | 0.75 mV | ff_hot (0.59 mV at the best corner) |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | |
 | flow_setup_slack, flow_hold_slack (routed, slow and fast, 5% derate) | 0 ns | 34.3 ns, 0.23 ns | |
 | flow_violations (routing and antenna) | 0 | 0 | |
 | flow_active_power, flow_sleep_current, own rows (routed sequencer, typical library) | 0.1 mW, 0.3 uA | 0.060 mW, 0.19 uA | |
 | goals: analog plus logic, active and asleep | 1.5 mW, 1 uA | 1.39 mW, 0.20 uA | tt |
-| switch on-resistance, own rows | 10, 10, 5 kOhm | 5.5, 5.5, 2.5 kOhm | ss_cold, 0 C |
+| switch on-resistance, own rows | 10, 10, 5 kOhm | 5.3, 5.3, 2.4 kOhm | ss_cold, 0 C |
 
 The drawn blocks alone, in their own configurations in the same run, end in SIGNOFF PASS with
-DRC, LVS and extraction clean: the extracted capacitor array's (Cf_a + Cf_b) / Cf_a is 2.0021
-to 2.0033 over 20 mismatch samples (limit 1.98 to 2.02), and the extracted OTA's phase margin
-is at least 65.4 deg (ff_hot, low range, reset loop). The planted layout fault is caught by LVS
-and by the ratio. The readout's three planted faults are caught in the same run: a bottom-plate
-switch ten times too long (switch_bottom_vg), the reference's sinks at a quarter of their width
-(settling_slow_hot) and valid ending on the edge that opens phi2 (logic_bench).
+DRC, LVS and extraction clean (section Sign-off below). The readout's three planted faults are
+caught in the same run: the bottom-plate switch to the summing node drawn a tenth of its width
+(switch_bottom_vg), the reference's sinks drawn at a quarter of their width (settling_slow_hot)
+and valid ending on the edge that opens phi2 (logic_bench).
 
 The real-number model (model/lucentblock_model.sv) takes its parameters at each corner from
 short block runs of the model bench, which then runs six measurements of a reset pass in each
@@ -75,8 +74,8 @@ matching pursuit: 29.4 dB PSNR (doc/scene.rst).
 
 signoff/pending, which CI prints, holds the rows still unmet. The noise row is the one left:
 the estimate counts the charge that bottom-plate sampling freezes as kT times each plate
-node's capacitance measured in the circuit, and on it the low range reads 275.7 uV at tt, 70 C
-against 250 uV. The sampling (162 uV) and the Cf reset (122 uV) follow from Cs and Cf, and the
+node's capacitance measured in the circuit, and on it the low range reads 276.7 uV at tt, 70 C
+against 250 uV. The sampling (168 uV) and the Cf reset (119 uV) follow from Cs and Cf, and the
 three attempts on the OTA's held term in doc/design_notes.rst (Noise of the pair) found no way
 under the row within the power and settling rows. doc/design_review.rst
 keeps the review of the plan and what covers each finding, doc/design_notes.rst the failures
@@ -92,7 +91,7 @@ On a fresh machine with the SKY130 kit, ngspice, xschem, Icarus Verilog, Magic, 
 `signoff`, two commands do everything:
 
     make frame     # builds netlists and logic, runs the whole circuit for two frames at tt
-    make check     # the tests beside signoff run on signoff/lucentblock.toml, caparray.toml and ota.toml
+    make check     # the tests beside signoff run on signoff/lucentblock.toml and the six drawn cells' configurations
 
 `make frame` prints the sixteen correlated pairs, each with its expected value (from the line
 swings and the seed's patterns) and its error. `make` alone builds the xschem netlists into
@@ -112,23 +111,42 @@ specification's locked limits in signoff/lucentblock.limits.toml. Its last line 
 and only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending it ends in
 `SIGNOFF OPEN`.
 
-The OTA and the capacitor array are drawn in Magic (layout/ota.tcl, layout/caparray.tcl;
-`make layout` writes their GDS into build/layout). Every bench of signoff/lucentblock.toml
-simulates them from their extracted layouts (capacitance only), and each has a configuration of
-its own that runs Magic's and the kit's KLayout DRC, LVS and extraction and holds the drawn
-block alone to one locked row:
+Six cells are drawn in Magic, one script each in layout/ (ota, caparray, branch, feedback,
+reference and bias; the reference and bias share layout/rows.tcl), and `make layout` writes
+their GDS into build/layout. Every bench of signoff/lucentblock.toml simulates them from their
+extracted layouts (capacitance only), with the sixteen branches as sixteen copies of one. The
+wires between blocks keep estimated loads in spice/, and each says so. Each drawn cell has a
+configuration of its own that runs Magic's and the kit's KLayout DRC, LVS and extraction and
+holds the cell alone to one row. The OTA's and the array's rows are locked. The other four are
+the project's own, with limits from the readout's budgets (design notes, Drawing the switches,
+reference and bias). In the CI run at a5cd451 every one ends in SIGNOFF PASS:
 
-| Configuration | Row | Bench |
-|---|---|---|
-| signoff/ota.toml | phase margin of the extracted OTA with kit MIM capacitors for Cs and either Cf, the 1 pF load and the feedback cell's output load, in transfer and in the reset loop | benches/ota_loop.sp |
-| signoff/caparray.toml | (Cf_a + Cf_b) / Cf_a of the extracted array, 20 mismatch samples | benches/caparray_ratio.sp |
+| Configuration | Row | Limit | Worst figure | Bench |
+|---|---|---|---|---|
+| signoff/ota.toml | phase margin of the extracted OTA with kit MIM capacitors for Cs and either Cf, the 1 pF load and the feedback cell's output load, in transfer and in the reset loop | 60 deg | 65.4 deg (ff_hot, low range, reset loop) | benches/ota_loop.sp |
+| signoff/caparray.toml | (Cf_a + Cf_b) / Cf_a of the extracted array, 20 mismatch samples | 1.98 to 2.02 | 2.0021 to 2.0033 | benches/caparray_ratio.sp |
+| signoff/branch.toml | charge one branch takes from the summing node between the Cf reset's opening and valid's fall, line at vref, selected or not | -1.5 to 1.5 fC | -1.26 fC (ff_hot, 70 C) | benches/branch_charge.sp |
+| signoff/feedback.toml | charge the Cf reset leaves on the summing node as it opens, either range | -18 to 18 fC | -11.5 fC (ff_hot, 70 C, high range) | benches/feedback_charge.sp |
+| signoff/reference.toml | vref's error 125 ns into a transfer of sixteen top plates from 0.4 V under vref | 0.5 mV | 0.064 mV (ss_cold, 70 C) | benches/reference_recovery.sp |
+| signoff/bias.toml | time from bias_en rising until the four bias lines stay within 1 mV, from asleep | 625 ns | 593 ns (ss_cold, 0 C) | benches/bias_settle.sp |
 
-The capacitor array's configuration also holds the planted layout fault (one Cf_b unit wired
-to the Cf_a buses). `make layout-png` draws doc/ota.png and doc/caparray.png from the built GDS.
+The new rows run at the three corners at 0 and 70 C. Two configurations hold a planted layout
+fault. In the capacitor array one Cf_b unit is wired to the Cf_a buses, which LVS and the ratio
+catch. In the branch the dummy MBOTDUM is drawn 4 um wide like MBOTVG. LVS drops a shorted
+dummy and passes it, and branch_charge catches it at -5.30 fC. `make layout-png` draws the
+pictures below from the built GDS.
 
 ![OTA](doc/ota.png)
 
 ![Capacitor array](doc/caparray.png)
+
+![Branch, one of sixteen](doc/branch.png)
+
+![Feedback cell with the output load](doc/feedback.png)
+
+![Reference](doc/reference.png)
+
+![Bias](doc/bias.png)
 
 ## Layout of the sources
 
