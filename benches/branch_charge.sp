@@ -37,8 +37,8 @@ run
 * the window of the third measurement: from the Cf reset's opening to valid's fall,
 * 62 ns before phi2 opens
 meas tran open when v(phi1)={vdd/2} fall=3
-meas tran valid_fall when v(transfer)={vdd/2} fall=3
-let close = valid_fall - 62n
+meas tran transfer_fall when v(transfer)={vdd/2} fall=3
+let close = transfer_fall - 62n
 meas tran taken integ i(vsum) from=open to=close
 let charge_fc = taken * 1e15
 echo "charge_fc = $&charge_fc"

@@ -36,9 +36,9 @@ xcfb cfb_vg cfb_out sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=8
 run
 * from just before the third sample's end to valid's fall, 62 ns before phi2 opens
 meas tran open when v(phi1)={vdd/2} fall=3
-meas tran valid_fall when v(transfer)={vdd/2} fall=3
+meas tran transfer_fall when v(transfer)={vdd/2} fall=3
 let before = open - 5n
-let close = valid_fall - 62n
+let close = transfer_fall - 62n
 meas tran taken integ i(vsum) from=before to=close
 let charge_fc = taken * 1e15
 echo "charge_fc = $&charge_fc"

@@ -662,8 +662,11 @@ Drawing the switches, reference and bias
 
 The branch, the feedback cell, the reference and the bias are drawn by one Magic script each
 (layout/branch.tcl, feedback.tcl, reference.tcl and bias.tcl) in the manner of the OTA: rows of
-fingers with 0.29 um source and drain regions, m1 stripes to m2 rails, m3 straps. Every bench
-of the readout simulates the six drawn cells from their extracted layouts.
+fingers with 0.29 um source and drain regions, m1 stripes to m2 rails, m3 straps. The OTA,
+reference and bias scripts take their row procedures from layout/rows.tcl, and the OTA keeps
+its own island, whose gates are all long enough for a contact on the strip. Their GDS did not
+change when the procedures were moved there. Every bench of the readout simulates the six drawn
+cells from their extracted layouts.
 
 .. list-table::
    :header-rows: 1

@@ -7,16 +7,7 @@ snap internal
 cellname rename (UNNAMED) ota
 load ota
 
-proc p {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# source/drain length, the 0.29 um that the schematic's junction areas assume
-set sd 0.29
-set stripes {}
-set pads [dict create]
-set rails [dict create]
+source layout/rows.tcl
 
 # one m3 strap per net, left of the rows
 set nets {vss vdd tail fold_a fold_b mirror out sink_a sink_b inp inn vbn vbn_cas vbp vbp_cas}
@@ -26,17 +17,6 @@ foreach net $nets {
     dict set strap $net [expr {-3.0 - 1.2 * [lsearch $nets $net]}]
 }
 
-# patterns
-proc repeat {items count} {
-    set result {}
-    for {set i 0} {$i < $count} {incr i} {set result [concat $result $items]}
-    return $result
-}
-proc sources {drains source} {
-    set result [list $source]
-    foreach drain $drains {lappend result $drain $source}
-    return $result
-}
 proc pair_gates {drains gate_a gate_b} {
     set gates {}
     set first [lindex $drains 0]
@@ -47,7 +27,9 @@ proc pair_gates {drains gate_a gate_b} {
     return $gates
 }
 
-# one diffusion island: one net per source/drain region, one {net side} per finger
+# One diffusion island: one net per source/drain region, one {net side} per finger. Every gate
+# here is long enough for its contact on the strip itself, so this takes the place of the island
+# in layout/rows.tcl, which widens the heads of short gates.
 proc island {kind x0 y0 w l sdnets gates {dummies {bottom bottom}}} {
     global sd stripes pads
     switch $kind {
@@ -107,71 +89,7 @@ proc island {kind x0 y0 w l sdnets gates {dummies {bottom bottom}}} {
     return $x1
 }
 
-# via stacks
-proc via12 {x y} {
-    p m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    p m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    p via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via23 {x y} {
-    p m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    p m3 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
-    p via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# close a row: m2 rails above it, m1 stripes up to their own rails, gate strips on li to theirs.
 # Stripes stop at their rail, so the nets that set the second pole take the nearest rails.
-proc channel {y0 w nets xright} {
-    global stripes pads rails strap
-    set y1 [expr {$y0 + $w}]
-    set base [expr {$y1 + 1.0}]
-    set top [expr {$base + 0.8 * [llength $nets] - 0.4}]
-    set row [dict create]
-    set i 0
-    foreach net $nets {
-        set y [expr {$base + 0.8 * $i}]
-        p m2 [expr {[dict get $strap $net] - 0.2}] $y $xright [expr {$y + 0.4}]
-        via23 [dict get $strap $net] [expr {$y + 0.2}]
-        dict set row $net [expr {$y + 0.2}]
-        dict lappend rails $net [expr {$y + 0.2}]
-        incr i
-    }
-
-    foreach stripe $stripes {
-        lassign $stripe x net
-        p m1 $x [expr {$y0 + 0.04}] [expr {$x + 0.26}] [expr {[dict get $row $net] + 0.16}]
-        via12 [expr {$x + 0.13}] [dict get $row $net]
-    }
-    set stripes {}
-
-    # the bottom strip is taken up at x = -0.8, the top one at x = -1.6
-    foreach side {bottom top} xg {-0.8 -1.6} xs {-1.25 -1.7} {
-        if {![dict exists $pads $side]} continue
-        set net [dict get $pads $side]
-        set ys [expr {$side eq "top" ? $y1 + 0.3 : $y0 - 0.55}]
-        p li $xs $ys [expr {$xright + 1.2}] [expr {$ys + 0.25}]
-        p mcon [expr {$xg + 0.045}] [expr {$ys + 0.04}] [expr {$xg + 0.215}] [expr {$ys + 0.21}]
-        p m1 $xg [expr {$ys - 0.02}] [expr {$xg + 0.26}] [expr {[dict get $row $net] + 0.16}]
-        via12 [expr {$xg + 0.13}] [dict get $row $net]
-    }
-    set pads [dict create]
-    return $top
-}
-
-# substrate or well tap strip, tied to its strap
-proc tap {kind y x1 x2 net} {
-    global strap rails
-    if {$kind eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
-    p $diff $x1 $y $x2 [expr {$y + 0.5}]
-    p li [expr {$x1 + 0.04}] [expr {$y + 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.335}]
-    p $cont [expr {$x1 + 0.12}] [expr {$y + 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.335}]
-    p mcon [expr {$x1 + 0.12}] [expr {$y + 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.335}]
-    set xs [dict get $strap $net]
-    p m1 [expr {$xs - 0.13}] [expr {$y + 0.09}] [expr {$x2 - 0.09}] [expr {$y + 0.41}]
-    via12 $xs [expr {$y + 0.25}]
-    via23 $xs [expr {$y + 0.25}]
-    dict lappend rails $net [expr {$y + 0.25}]
-}
 
 # tail: 20 fingers of 4/1
 set y 0.0
@@ -232,29 +150,4 @@ set y [expr {$top + 0.7}]
 tap n $y -2.0 64.0 vdd
 p nwell -2.5 $well_bottom 64.5 [expr {$y + 1.0}]
 
-# straps over every rail of their net, ports labelled on them
-foreach net $nets {
-    set ys [lsort -real [dict get $rails $net]]
-    set x [dict get $strap $net]
-    p m3 [expr {$x - 0.25}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.25}] [expr {[lindex $ys end] + 0.6}]
-}
-foreach net $ports {
-    set y [lindex [lsort -real [dict get $rails $net]] 0]
-    set x [dict get $strap $net]
-    box ${x}um ${y}um ${x}um ${y}um
-    label $net c metal3
-}
-port makeall
-
-drc on
-select top cell
-drc check
-drc catchup
-puts "drc_count: [drc listall count total]"
-foreach {why boxes} [drc listall why] {
-    puts "drc: $why ([llength $boxes]) at [lrange $boxes 0 3]"
-}
-
-file mkdir [file dirname $out]
-gds write $out
-quit -noprompt
+finish $out
