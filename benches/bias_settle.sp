@@ -32,16 +32,18 @@ cwire_vbp_cas vbp_cas 0 50f
 .tran 1n {stop}
 .control
 run
+meas tran released when v(bias_en)={vdd/2} rise=1
+set released_value = "$&released"
 linearize v(vbn) v(vbn_cas) v(vbp) v(vbp_cas)
-* the last instant at which any line is more than 1 mV from its level at the end, after
-* the release at 100 ns
+* the last instant at which any line is more than 1 mV from its level at the end (settled to
+* 0.1 uV by 3 us at ss_cold), counted from bias_en's crossing
 let outside = 0 * time
 foreach line vbn vbn_cas vbp vbp_cas
   let final = v($line)[length(time) - 1]
   let outside = outside + (abs(v($line) - final) gt 1m)
 end
 let late = vecmax(time * (outside gt 0))
-let settle_ns = (late - 100n) * 1e9
+let settle_ns = (late - $released_value) * 1e9
 echo "settle_ns = $&settle_ns"
 .endc
 .end

@@ -4,7 +4,8 @@ branch_charge: charge that one branch takes from the summing node in a measureme
 .include build/xschem/reference.spice
 .include build/xschem/phases.spice
 
-* the real bias and reference set the level; vref, the line and the summing node are held at it
+* the real bias and reference set the level; vref and the line are held at it, and the summing
+* node too, as the OTA holds it in transfer
 vsupply vdd 0 {vdd}
 vrail iref_rail 0 {vdd}
 iref iref_rail iref 10u

@@ -4,7 +4,9 @@ feedback_charge: charge that the Cf reset leaves on the summing node as it opens
 .include build/xschem/reference.spice
 .include build/xschem/phases.spice
 
-* the real bias and reference set the level; vref, the summing node and the output are held at it
+* The real bias and reference set the level; vref, the summing node and the output are held at
+* it. A summing node held by a source takes more of the opening's charge than one floating on Cf
+* and Cp: -11.5 against -8.2 fC at ff_hot, 70 C, high range, so the figure is an upper estimate.
 vsupply vdd 0 {vdd}
 vrail iref_rail 0 {vdd}
 iref iref_rail iref 10u

@@ -35,7 +35,9 @@ vsumming summing 0 0.9
 .control
 run
 * quiescent vref just before the first transfer; error 125 ns into the third
-meas tran quiet find v(vref) at=1.123u
+meas tran first_transfer when v(phi2)={vdd/2} rise=1
+let before = first_transfer - 2n
+meas tran quiet find v(vref) at=before
 meas tran transfer_start when v(phi2)={vdd/2} rise=3
 let transfer_end = transfer_start + 125n
 meas tran settled find v(vref) at=transfer_end

@@ -663,9 +663,10 @@ Drawing the switches, reference and bias
 The branch, the feedback cell, the reference and the bias are drawn by one Magic script each
 (layout/branch.tcl, feedback.tcl, reference.tcl and bias.tcl) in the manner of the OTA: rows of
 fingers with 0.29 um source and drain regions, m1 stripes to m2 rails, m3 straps. The OTA,
-reference and bias scripts take their row procedures from layout/rows.tcl, and the OTA keeps
-its own island, whose gates are all long enough for a contact on the strip. Their GDS did not
-change when the procedures were moved there. Every bench of the readout simulates the six drawn
+feedback, reference and bias scripts take their row procedures from layout/rows.tcl. The OTA
+keeps its own island, whose gates are all long enough for a contact on the strip, and the
+feedback cell its own island (no poly dummies on phi1 and phi1_b) and channel (rails that stop
+at their last stripe). Their GDS did not change when the procedures were moved there. Every bench of the readout simulates the six drawn
 cells from their extracted layouts.
 
 .. list-table::
@@ -737,7 +738,10 @@ The worst case is ff_hot at 70 C for both charges (the branch unselected, the re
 range), ss_cold at 70 C for vref and ss_cold at 0 C for the extracted bias (70 C for its
 schematic). The figures are from ``signoff sim`` of each bench at the three corners, with
 ``--schematic`` for the middle column, and the CI run at a5cd451 gave the same extracted
-figures. The planted fault draws MBOTDUM 4 um wide like MBOTVG.
+figures. Both charge benches hold the summing node with a source, as the OTA holds it in
+transfer. As the Cf reset opens, a node held that way takes more of the charge than one that
+floats on Cf and Cp (-11.5 against -8.2 fC at ff_hot, 70 C, high range, in a copy of the
+deck), so reset_charge is an upper estimate. The planted fault draws MBOTDUM 4 um wide like MBOTVG.
 LVS drops a shorted dummy, so it passes, but the branch then hands the summing node
 -5.30 fC at ff_hot, and branch_charge fails at ten of its twelve cases.
 

@@ -4,16 +4,7 @@ drc off
 snap internal
 cellname rename (UNNAMED) feedback
 
-proc p {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# source/drain length, the 0.29 um that the schematic's junction areas assume
-set sd 0.29
-set stripes {}
-set pads [dict create]
-set rails [dict create]
+source layout/rows.tcl
 
 # m3 straps left of the rows, and out on the right beside the load. The vg strap is placed next
 # to the rows and only spans the two taps between its rails, so no m2 rail runs under it.
@@ -24,7 +15,9 @@ foreach net $nets {
     dict set strap $net [expr {-3.6 - 1.2 * [lsearch $nets $net]}]
 }
 
-# one diffusion island: one net per source/drain region, one {net side} per finger
+# One diffusion island: one net per source/drain region, one {net side} per finger. It takes the
+# place of the island in layout/rows.tcl: a 0.15 um gate widens under its contact here, and no
+# poly dummies load phi1 and phi1_b.
 proc island {kind x0 y0 w l sdnets gates} {
     global sd stripes pads
     switch $kind {
@@ -74,21 +67,9 @@ proc island {kind x0 y0 w l sdnets gates} {
     return $x1
 }
 
-# via stacks
-proc via12 {x y} {
-    p m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    p m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    p via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via23 {x y} {
-    p m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    p m3 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
-    p via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# close a row: m2 rails above it, m1 stripes up to their own rails, gate strips on li to theirs.
-# Each rail runs only from its strap to its last stripe; a rail with nothing to pick up is a
-# vss shield and spans the row.
+# Close a row, in place of the channel in layout/rows.tcl: m2 rails above it, m1 stripes up to
+# their own rails, gate strips on li to theirs. Each rail runs only from its strap to its last
+# stripe, and a rail with nothing to pick up is a vss shield and spans the row.
 proc channel {y0 w nets xright} {
     global stripes pads rails strap
     set y1 [expr {$y0 + $w}]
@@ -141,21 +122,6 @@ proc channel {y0 w nets xright} {
     }
     set pads [dict create]
     return $top
-}
-
-# substrate or well tap strip, tied to its strap
-proc tap {kind y x1 x2 net} {
-    global strap rails
-    if {$kind eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
-    p $diff $x1 $y $x2 [expr {$y + 0.5}]
-    p li [expr {$x1 + 0.04}] [expr {$y + 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.335}]
-    p $cont [expr {$x1 + 0.12}] [expr {$y + 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.335}]
-    p mcon [expr {$x1 + 0.12}] [expr {$y + 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.335}]
-    set xs [dict get $strap $net]
-    p m1 [expr {$xs - 0.13}] [expr {$y + 0.09}] [expr {$x2 - 0.09}] [expr {$y + 0.41}]
-    via12 $xs [expr {$y + 0.25}]
-    via23 $xs [expr {$y + 0.25}]
-    dict lappend rails $net [expr {$y + 0.25}]
 }
 
 # MIM load unit from the kit's generator, origin at the m3 plate centre: m3 +-12.23 by +-11.5,

@@ -1,4 +1,5 @@
-# rows: fingers in islands, m1 stripes to m2 rails, m3 straps; shared by the OTA, reference and bias scripts
+# rows: fingers in islands, m1 stripes to m2 rails, m3 straps; shared by the OTA, feedback, reference
+# and bias scripts
 
 proc p {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um

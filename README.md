@@ -112,7 +112,7 @@ and only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending it en
 `SIGNOFF OPEN`.
 
 Six cells are drawn in Magic, one script each in layout/ (ota, caparray, branch, feedback,
-reference and bias; the OTA, reference and bias share layout/rows.tcl), and `make layout` writes
+reference and bias; all but the array and branch share layout/rows.tcl), and `make layout` writes
 their GDS into build/layout. Every bench of signoff/lucentblock.toml simulates them from their
 extracted layouts (capacitance only), with the sixteen branches as sixteen copies of one. The
 wires between blocks keep estimated loads in spice/, and each says so. Each drawn cell has a
