@@ -388,8 +388,8 @@ give less than kT/C in ``.noise``: the Cf reset's kT/C, and the charge that bott
 sampling freezes, kT times each plate node's capacitance as measured in the circuit (132.4 fF
 with Cs 104.9 fF, of which about 4.6 fF is junction that the extraction counts twice). The
 sampling and the Cf reset alone give 206 uV in the low range. The
-attempts on the other terms are recorded in the design notes (section Noise of the pair), and
-the row stands in signoff/pending.
+three attempts on the OTA's held term each have a record in doc/noise_attempts/, the locked
+row names them as out of reach, and the row stands in signoff/pending.
 
 The co-simulated logic draws no current in ngspice, so the analog power and powered-down rows
 count the analog supply alone. The logic's own figures come from the power report of the

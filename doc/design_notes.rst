@@ -268,49 +268,14 @@ sampling 162.5 uV, held 136.9 uV (the OTA's input pair first), Cf reset 121.6 uV
 82.9 uV, vref 78.8 uV and vbn 55.1 uV. The sampling and the Cf reset alone give 202.9 uV,
 which leaves 146 uV for the rest where they now add to 187 uV. The CI run at 35f780b, with the first version of the plate measurement,
 read 275.6 uV. Three attempts were aimed at the OTA's held term, the largest of those.
-Each was run by editing copies of the runs' netlists, so the figures are from the bench decks
-of the kept design with that one change, and the noise from the first version of the plate
-measurement, which reads about 0.15 uV lower. Noise and settling are the low range (settling at
-ss, 1.62 V, 70 C, 0.084 mV for the kept design on the OTA's schematic), the phase margin is
-the worst of the twelve loop runs (70.7 deg on the schematic, in the reset loop at ss_cold),
-and power is the analog supply at tt (1.325 mW on the schematic) plus the logic's 0.060 mW.
+Each has a record of its own in doc/noise_attempts/, with its figures: more OTA load
+(ota_load.rst, 258.8 uV at 16 units with settling at 13.2 mV), long folding and mirror devices
+(long_fold_and_mirror.rst, 271.3 uV with settling at 0.40 mV) and the power margin spent on the
+OTA (ota_current.rst, 272.2 uV at 1.473 mW of 1.5). None reaches the row within the settling
+and power rows.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Change
-     - Noise, uV
-     - Settling, mV
-     - Outcome
-   * - 8
-     - OTA load 8 units to 10, 12 and 16 (extracted OTA)
-     - 269.5, -, 258.8
-     - 1.24, 3.73, 13.2
-     - The OTA slews longer on the larger load. Phase margin 72.6 deg with 10 units, power
-       unchanged. Dropped: even two units miss the settling row.
-   * - 9
-     - OTA folding pfets and mirror nfets at L = 2 um (the bias diode of vbp as well), same
-       currents, lower gm (OTA schematic)
-     - 271.3 against 277.0
-     - 0.40
-     - Phase margin 67.2 deg, power 1.319 + 0.060 mW. Dropped: 6 uV for most of the
-       settling margin, and the drawn OTA would have to be redrawn.
-   * - 10
-     - The power left spent on the OTA: every OTA width 12.5% wider, with 9, 10 and 11 load
-       units (OTA schematic)
-     - 275.0, 272.2, 269.8 against 277.0
-     - 0.067, 0.44, 1.04
-     - With 10 units: phase margin 70.5 deg, power 1.413 + 0.060 = 1.473 mW of 1.5. Dropped:
-       5 uV for the whole power margin.
-
-The wake bench, with the vbn boost of the section Wake from the asleep operating point, was
-run for attempts 9 and 10, the latter with 10 load units, at ss_cold and ff_hot on the OTA's
-schematic: 875.46 ns in each, as for the kept design, with vref within 0.22 and 0.28 mV at the
-first sample at ss_cold. It was not run for attempt 8, whose transfers already miss the
-settling row.
-
-The row stays in signoff/pending with 275.7 uV, and 276.7 uV once the branch, feedback cell,
+The locked row names the three records as out of reach, and it stays in signoff/pending
+with 275.7 uV, and 276.7 uV once the branch, feedback cell,
 reference and bias are extracted too (Drawing the switches, reference and bias, below). For a
 one-pole OTA the held term is about
 kT/(beta C_load) times the OTA's noise factor, with beta = 0.28 in the low range, fixed by Cs

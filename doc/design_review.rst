@@ -225,7 +225,7 @@ schematic with the OTA and capacitor array extracted unless they say otherwise.
      - The noise bench measures the plate node (124.0 fF) and Cs (104.8 fF) in the circuit, in
        the state just after phi1e opens, and measure.noise adds 2 x 16 kT C_plate / Cf^2 with
        the sampling switches out of the ``.noise`` sum. Three attempts on the OTA's held term
-       are recorded in the design notes (Noise of the pair); the row stands in
+       have their records in doc/noise_attempts/; the row stands in
        signoff/pending at 275.7 uV, and at 276.7 uV (plate node 132.4 fF) with all six drawn
        cells extracted in the CI run at a5cd451.
      - measure.noise known-answer test (157.6 uV for sixteen 120 fF nodes into 800 fF at
@@ -258,7 +258,7 @@ schematic with the OTA and capacitor array extracted unless they say otherwise.
      - The three attempts aim at the OTA's held term, the largest after the fixed sampling
        and Cf reset terms, with noise, settling at ss, 1.62 V, 70 C, phase margin and power
        for each.
-     - Design notes, Noise of the pair, attempts 8 to 10.
+     - Records in doc/noise_attempts/, which the locked noise row names as out of reach.
    * - Plan: a 120 CPU-minute cap on CI, which the model's new case and four more drawn cells
        could not meet without dropping rows.
      - A cap that cannot be met without dropping rows

@@ -76,8 +76,8 @@ signoff/pending, which CI prints, holds the rows still unmet. The noise row is t
 the estimate counts the charge that bottom-plate sampling freezes as kT times each plate
 node's capacitance measured in the circuit, and on it the low range reads 276.7 uV at tt, 70 C
 against 250 uV. The sampling (168 uV) and the Cf reset (119 uV) follow from Cs and Cf, and the
-three attempts on the OTA's held term in doc/design_notes.rst (Noise of the pair) found no way
-under the row within the power and settling rows. doc/design_review.rst
+three attempts on the OTA's held term, one record each in doc/noise_attempts/, found no way
+under the row within the power and settling rows, and the locked row names them as out of reach. doc/design_review.rst
 keeps the review of the plan and what covers each finding, doc/design_notes.rst the failures
 met on the way, doc/recorded_runs.rst the runs outside CI (crossed corners, mismatch) and
 doc/run_times.rst what each bench costs.
