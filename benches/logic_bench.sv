@@ -401,7 +401,8 @@ module logic_bench;
   always @(outputs_awake or counting)
     if (counting) unknown_awake = scan("dut_awake", outputs_awake, unknown_awake);
 
-  // Scenario steps. Pins never move within 5 ns of a rising clock edge.
+  // Scenario steps. Pins never move within 5 ns of a rising clock edge, but for the releases of
+  // power_down at the earliest and latest phases.
   task automatic next_edge;
     @(posedge clk);
     #2;
@@ -548,14 +549,14 @@ module logic_bench;
   endtask
 
   // WAKE with start pending: 2 clocks after the synchronized release, first transfer within
-  // 875 ns of the release
-  task automatic check_wake(input int wakes_before, input int reset_before);
+  // limit of the release
+  task automatic check_wake(input int wakes_before, input int reset_before, input real limit);
     check(SEQUENCE, wakes > wakes_before && done[0] > reset_before, "no whole reset pass after the release");
     check(TIMING, near(last_wake, after_release[3]),
           $sformatf("WAKE %0.1f ns after the release, not at the fourth clock edge (%0.1f ns)",
                     last_wake - release_time, after_release[3] - release_time));
     check(TIMING, near(last_pass_start[0], after_release[4]), "the reset pass does not follow WAKE");
-    check(TIMING, first_transfer_end[0] - release_time <= 875.0,
+    check(TIMING, first_transfer_end[0] - release_time <= limit,
           $sformatf("first transfer ends %0.1f ns after the release", first_transfer_end[0] - release_time));
   endtask
 
@@ -605,6 +606,7 @@ module logic_bench;
   initial begin : scenarios
     int wakes_before, reset_before, signal_before, cut_before;
     real offsets [3];
+    real phases [2];
 
     rst_n      = 1'b1;
     power_down = 1'b1;
@@ -711,7 +713,7 @@ module logic_bench;
     #700;
     release_at(90.0);
     await_done(0, reset_before, 40);
-    check_wake(wakes_before, reset_before);
+    check_wake(wakes_before, reset_before, 875.0);
     lower_start();
     clocks(4);
     signal_pass();
@@ -728,7 +730,7 @@ module logic_bench;
       #1000;
       release_at(offsets[i]);
       await_done(0, reset_before, 40);
-      check_wake(wakes_before, reset_before);
+      check_wake(wakes_before, reset_before, 875.0);
       lower_start();
       clocks(4);
       signal_pass();
@@ -1109,6 +1111,31 @@ module logic_bench;
     release_at(30.0);
     quiet(10, "reset asleep");
     whole_frame(16'hACE1, 1'b1);
+
+    // Reset released asleep with start raised asleep: the wake row from the release of
+    // power_down at its latest and earliest phases, 0.5 ns after and 1 ns before a rising edge
+    phases = '{0.5, PERIOD - 1.0};
+    foreach (phases[i]) begin
+      begin_scenario($sformatf("reset_and_start_asleep_release_%0.1f", phases[i]));
+      set_pins(16'h3C5A, 1'b1);
+      wakes_before = wakes;
+      reset_before = done[0];
+      after_edge(40.0);
+      sleep(300.0);
+      rst_n = 1'b0;
+      #300;
+      rst_n = 1'b1;
+      #300;
+      start = 1'b1;
+      #400;
+      release_at(phases[i]);
+      await_done(0, reset_before, 40);
+      check_wake(wakes_before, reset_before, 1000.0);
+      lower_start();
+      clocks(4);
+      signal_pass();
+      clocks(4);
+    end
 
     begin_scenario("end");
     report();

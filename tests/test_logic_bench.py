@@ -28,7 +28,7 @@ SCENARIOS = (
     "pulse_in_signal_transfer_clock_low", "pulse_in_signal_hold_after_valid", "pulse_during_valid",
     "pulse_during_last_reset_valid", "reset_in_idle", "reset_in_wake", "reset_in_reset_pass",
     "reset_during_valid", "reset_in_integrate", "reset_in_resume", "reset_in_signal_pass",
-    "reset_asleep",
+    "reset_asleep", "reset_and_start_asleep_release_0.5", "reset_and_start_asleep_release_124.0",
 )
 
 
