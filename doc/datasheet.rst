@@ -37,7 +37,8 @@ Pins
      - 8 MHz free-running clock. Each phase of a measurement lasts one period.
    * - rst_n
      - input
-     - Reset of the logic, asserted asynchronously and released synchronously
+     - Reset of the logic, asserted asynchronously and released synchronously. It may be
+       released with power_down high.
    * - power_down
      - input
      - 1 puts the block to sleep. The analog bias follows the pin at once and the logic's clock
@@ -514,6 +515,6 @@ to the summed swing it is lower. A scene whose pixels swing by more than 0.2 V n
 range, because the low range saturates at 0.2 V per pixel with all sixteen selected.
 
 Asleep, the analog part draws 0.01 uA at tt (CI run, six cells extracted) and the logic's clock
-stops. A sleep inside INTEGRATE keeps the frame. A sleep during a pass aborts the pass, the
+stops, after two edges if a reset was released asleep. A sleep inside INTEGRATE keeps the frame. A sleep during a pass aborts the pass, the
 frame is lost, and no sample disturbed by the sleep is flagged valid. start while busy is
 ignored, and start held through a sleep is served after WAKE or RESUME.

@@ -79,6 +79,30 @@ pass keeps the frame, one inside it loses the frame. With WAKE a clock shorter, 
 four clocks after start now falls 30 ns into the reset pass, so that case expects the frame
 lost. The pulse three clocks after start still falls in WAKE and keeps it.
 
+Reset released asleep
+---------------------
+
+The reset synchronizer first ran on the gated clock. A reset released while power_down was
+high then kept rst_sync_n low until the second gated edge after power_down fell, and start
+entered its three-stage synchronizer only after that. WAKE came on the sixth rising edge after
+the release instead of the fourth, and the first transfer ended 1124.5 ns after a release
+0.5 ns after a rising edge (1001.0 ns after one 1 ns before an edge), against the 1000 ns of
+the wake row. The frame, power and model benches reset the logic asleep like this, but none
+holds its first wake to the row. The logic bench released power_down with start low after its
+reset asleep, and the wake bench resets the logic awake, so no row saw the fault.
+
+Clocking the synchronizer from clk mends the wake (874.5 ns), but its two flip-flops then run
+on the free-running clock asleep. In a flow run outside CI the routed sequencer drew 0.65 uA
+asleep against its 0.3 uA row (typical library). Instead, the clock gate's enable is held high
+while rst_n is high and rst_sync_n still low. The gate passes the two edges that release the
+reset and closes again, and while rst_n is held low asleep it stays closed. Every other flip-flop
+is still in reset on those two edges, so nothing else moves. The logic bench releases
+power_down 0.5 ns after and 1 ns before a rising edge, after a reset released and start raised
+asleep, and reads 874.5 and 751.0 ns with WAKE on the fourth edge. In the frame, power and
+model benches the first WAKE now comes two clocks earlier. The model's segments were cut
+250 ns shorter, to 3.3 us, which still ends after their sixth measurement. Run at tt with
+``signoff sim``, the frame read 0.587 mV and the model 0.576 mV.
+
 Sleep in the last measurement of the reset pass
 -----------------------------------------------
 

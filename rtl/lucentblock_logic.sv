@@ -30,10 +30,17 @@ module lucentblock_logic (
   // it starts up, and a net that follows them at once reaches SPICE only at its next change
   always_comb bias_en = !power_down;
 
-  // The pin closes the gate directly, ahead of every synchronizer, so nothing toggles asleep
+  // The pin closes the gate directly, ahead of every synchronizer, so nothing toggles asleep.
+  // The exception is a reset released asleep: the gate stays open until the reset is through
+  // its synchronizer, two edges, so that the first wake after it is no later than any other.
+  // A free-running clock on the synchronizer would cost more than the logic's sleep budget.
+  logic clock_enable;
+
+  always_comb clock_enable = !power_down || (rst_n && !rst_sync_n);
+
   clock_gate u_clock_gate (
       .clk       (clk),
-      .enable    (!power_down),
+      .enable    (clock_enable),
       .gated_clk (gated_clk)
   );
 

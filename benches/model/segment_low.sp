@@ -4,7 +4,7 @@ model segment, low range: the first six measurements of a reset pass, woken from
 
 * host: asleep from the start with start raised, released at 500 ns into WAKE and the reset pass,
 * which is cut after its sixth measurement; the model's harness reads these times from here
-.param release=500n start_rise=100n start_fall=2u stop=3.55u
+.param release=500n start_rise=100n start_fall=2u stop=3.3u
 vpower_down power_down_src 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
 vstart start_src 0 pwl(0 0 {start_rise} 0 {start_rise+2n} {vdd} {start_fall} {vdd} {start_fall+2n} 0)
 vrange range_src 0 0
