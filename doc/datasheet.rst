@@ -187,7 +187,7 @@ Results
 -------
 
 The figures are those of the README (section Results) and come from the last CI run, a
-clean-clone run of ``.ci/run`` at commit a5cd451, which runs ``signoff run`` on the readout's
+clean-clone run of ``.ci/run`` at commit 152ac0d, which runs ``signoff run`` on the readout's
 configuration and on the drawn cells' own. The readout's configuration ended in SIGNOFF OPEN,
 because the noise row is missed and stands in signoff/pending; the six drawn cells' ended in
 SIGNOFF PASS.
@@ -212,175 +212,175 @@ given.
      - 0.59 mV
      - tt
      - six cells extracted, RTL
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Correlated-pair error of the whole circuit (function)
      - 4 mV
      - 0.74 mV
      - ff_hot
      - six cells extracted, RTL
-     - CI, a5cd451
+     - CI, 152ac0d
    * - INL after a best-line fit
      - 2 mV
      - 0.52 mV
      - ff_hot, low range
      - six cells extracted
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Low-range over high-range gain, 20 mismatch samples a corner
      - 1.98 to 2.02
      - 1.9985 to 2.0014
      - every corner
      - six cells extracted
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Settling error at the end of transfer
      - 0.5 mV
      - 0.21 mV
      - ff_hot, high range
      - six cells extracted
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Settling error at ss, 1.62 V, 70 C
      - 0.5 mV
      - 0.40 mV
      - high range
      - six cells extracted
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Output noise of the pair, all pixels selected
      - 250 uV
      - 276.7 uV, missed
      - tt, 70 C, low range
      - six cells extracted, estimate from .noise plus sampled kT/C
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Wake from power-down to the first settled transfer
      - 1000 ns
      - 875.46 ns
      - every corner
      - six cells extracted, RTL
-     - CI, a5cd451
+     - CI, 152ac0d
    * - OTA phase margin
      - 60 deg
      - 69.1 deg
      - ss_cold, low range, reset loop
      - six cells extracted
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Active power, analog supply
      - 1.5 mW
      - 1.33 mW
      - tt
      - six cells extracted, RTL
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Powered-down current, analog supply
      - 1 uA
      - 0.01 uA
      - tt
      - six cells extracted, RTL
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Powered-down current, analog supply (stretch row)
      - 2 uA
      - 1.0 uA
      - ff_hot
      - six cells extracted, RTL
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Model against the transistors on the held output (model_agreement)
      - 1.2 mV
-     - 0.75 mV
+     - 0.72 mV
      - ff_hot, low range
      - model against six cells extracted, RTL
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Failed checks of the sequencer's bench around the model (logic_bench)
      - 0
      - 0
      - 
      - model, RTL
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Outputs unknown after reset in Icarus (logic_reset)
      - 0
      - 0
      - 
      - RTL
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Worst setup slack of the routed sequencer, 5% derate (flow_setup_slack)
      - 0 ns at least
-     - 34.3 ns
+     - 34.2 ns
      - slow and fast corners
      - routed sequencer
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Worst hold slack of the routed sequencer, 5% derate (flow_hold_slack)
      - 0 ns at least
-     - 0.23 ns
+     - 0.22 ns
      - slow and fast corners
      - routed sequencer
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Routing and antenna violations (flow_violations)
      - 0
      - 0
      - 
      - routed sequencer
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Logic power at 8 MHz over a frame (own row)
      - 0.1 mW
-     - 0.060 mW
+     - 0.057 mW
      - typical library
      - routed sequencer
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Logic current asleep, clock running into the gate (own row)
      - 0.3 uA
-     - 0.19 uA
+     - 0.20 uA
      - typical library
      - routed sequencer
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Active power, analog plus logic (goal)
      - 1.5 mW
      - 1.39 mW
      - tt
      - six cells extracted, routed sequencer
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Powered-down current, analog plus logic (goal)
      - 1 uA
-     - 0.20 uA
+     - 0.21 uA
      - tt
      - six cells extracted, routed sequencer
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Switch on-resistance, bottom plate to vref, bottom plate to vg, Cf reset
      - 10, 10, 5 kOhm
      - 5.3, 5.3, 2.4 kOhm
      - ss_cold, 0 C
      - extracted branch and feedback cell
-     - CI, a5cd451
+     - CI, 152ac0d
    * - (Cf_a + Cf_b) / Cf_a of the drawn capacitor array alone
      - 1.98 to 2.02
      - 2.0021 to 2.0033
      - 20 mismatch samples
      - extracted layout
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Phase margin of the drawn OTA alone
      - 60 deg
      - 65.4 deg
      - ff_hot, low range, reset loop
      - extracted layout
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Charge one branch takes from the summing node in a measurement, line at vref (own row)
      - -1.5 to 1.5 fC
      - -1.26 fC
      - ff_hot, 70 C
      - extracted layout
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Charge the Cf reset leaves on the summing node as it opens (own row)
      - -18 to 18 fC
      - -11.5 fC
      - ff_hot, 70 C, high range
      - extracted layout
-     - CI, a5cd451
+     - CI, 152ac0d
    * - vref's error 125 ns into a transfer of sixteen full-scale top plates (own row)
      - 0.5 mV
      - 0.064 mV
      - ss_cold, 70 C
      - extracted layout
-     - CI, a5cd451
+     - CI, 152ac0d
    * - Bias lines within 1 mV after bias_en rises, from asleep (own row)
      - 625 ns
      - 593 ns
      - ss_cold, 0 C
      - extracted layout
-     - CI, a5cd451
+     - CI, 152ac0d
 
 The noise row is missed in the low range, 276.7 uV at tt, 70 C against 250 uV, and the high
 range gives 179 uV. The figure is an estimate from ``.noise`` in the sample and transfer states
@@ -403,7 +403,7 @@ Curves
 The curves are drawn by ``make datasheet-plots``, which runs each bench at tt through
 ``signoff sim signoff/lucentblock.toml`` (no mismatch) and plots its raw files. They were drawn
 from the circuits of commit 1db44fb, with the wake bench run again after its asleep hold was
-mended, and the layouts are the same at a5cd451. As in the CI run, the six drawn cells are
+mended, and the layouts are the same at 152ac0d. As in the CI run, the six drawn cells are
 extracted and the pixels, line sinks and phase generator are schematic. Each picture names its
 run in its bottom line.
 

@@ -101,7 +101,9 @@ power_down 0.5 ns after and 1 ns before a rising edge, after a reset released an
 asleep, and reads 874.5 and 751.0 ns with WAKE on the fourth edge. In the frame, power and
 model benches the first WAKE now comes two clocks earlier. The model's segments were cut
 250 ns shorter, to 3.3 us, which still ends after their sixth measurement. Run at tt with
-``signoff sim``, the frame read 0.587 mV and the model 0.576 mV.
+``signoff sim``, the frame read 0.587 mV and the model 0.576 mV. In the CI run at 152ac0d
+the routed sequencer met its rows with 34.2 ns of setup and 0.22 ns of hold slack, 0.057 mW
+active and 0.198 uA asleep, and the model row read 0.72 mV at worst (0.75 mV before).
 
 Sleep in the last measurement of the reset pass
 -----------------------------------------------

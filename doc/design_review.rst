@@ -281,3 +281,20 @@ schematic with the OTA and capacitor array extracted unless they say otherwise.
      - measure.model links the logic into each run folder under a lowercase name.
      - tests/test_measure_model.py expands a deck from a root with capitals and checks the
        path that reaches ngspice.
+
+Faults found in use
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Reset released asleep: the synchronizer, on the gated clock, waited for the release.
+       First transfer 1124.5 ns against 1000 ns.
+     - Blocks wake
+     - Gate held open until the reset is through its synchronizer.
+     - Logic bench, both release phases.

@@ -167,6 +167,11 @@ the same work. The CI runs made while the run times were cut (design notes, Sign
      - 140
      - SIGNOFF OPEN (noise pending), 321 tests passed; six drawn cells extracted and four more
        configurations; 2-core estimate 77 minutes
+   * - 152ac0d
+     - 17.9 minutes
+     - 118
+     - SIGNOFF OPEN (noise pending and out of reach), 321 tests passed; the model's segments
+       250 ns shorter (17.2 CPU-minutes against 17.8); 2-core estimate 66 minutes
 
 In the run at 9f80b06 the INL and frame runs start first and end 8 and 11 minutes into the
 readout's sign-off, the gain runs fill the cores from about 4 to 13 minutes, and the settle,

@@ -27,13 +27,13 @@ noise and the OTA offset cancel.
 ## Results
 
 The figures below come from the sign-off run that CI makes (`signoff run
-signoff/lucentblock.toml`, run by `.ci/run` on a clean clone, commit a5cd451) at the locked
+signoff/lucentblock.toml`, run by `.ci/run` on a clean clone, commit 152ac0d) at the locked
 corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Six drawn cells
 (the OTA, the capacitor array, the branch, the feedback cell, the reference and the bias) are
 simulated from their extracted layouts, and the pixels, line sinks and phase generator from
 their schematics. The sequencer's figures come from its Icarus bench and from its routed layout
 (OpenROAD, sky130hd). Every row is met except noise, which stands in signoff/pending, so the
-readout's configuration ends in SIGNOFF OPEN. The CI run took 20.4 minutes and 140 CPU-minutes
+readout's configuration ends in SIGNOFF OPEN. The CI run took 17.9 minutes and 118 CPU-minutes
 on 8 cores (doc/run_times.rst, where `.ci/run`'s table of each bench's CPU time is kept).
 
 | Row | Limit | Worst figure | Where |
@@ -50,12 +50,12 @@ on 8 cores (doc/run_times.rst, where `.ci/run`'s table of each bench's CPU time 
 | active_power (analog supply) | 1.5 mW | 1.33 mW | tt |
 | sleep_current (analog supply) | 1 uA | 0.01 uA | tt |
 | sleep_current_fast, stretch | 2 uA | 1.0 uA | ff_hot |
-| model_agreement (model bench, both ranges) | 1.2 mV | 0.75 mV | ff_hot (0.59 mV at the best corner) |
+| model_agreement (model bench, both ranges) | 1.2 mV | 0.72 mV | ff_hot (0.51 mV at the best corner) |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | |
-| flow_setup_slack, flow_hold_slack (routed, slow and fast, 5% derate) | 0 ns | 34.3 ns, 0.23 ns | |
+| flow_setup_slack, flow_hold_slack (routed, slow and fast, 5% derate) | 0 ns | 34.2 ns, 0.22 ns | |
 | flow_violations (routing and antenna) | 0 | 0 | |
-| flow_active_power, flow_sleep_current, own rows (routed sequencer, typical library) | 0.1 mW, 0.3 uA | 0.060 mW, 0.19 uA | |
-| goals: analog plus logic, active and asleep | 1.5 mW, 1 uA | 1.39 mW, 0.20 uA | tt |
+| flow_active_power, flow_sleep_current, own rows (routed sequencer, typical library) | 0.1 mW, 0.3 uA | 0.057 mW, 0.20 uA | |
+| goals: analog plus logic, active and asleep | 1.5 mW, 1 uA | 1.39 mW, 0.21 uA | tt |
 | switch on-resistance, own rows | 10, 10, 5 kOhm | 5.3, 5.3, 2.4 kOhm | ss_cold, 0 C |
 
 The drawn blocks alone, in their own configurations in the same run, end in SIGNOFF PASS with
@@ -119,7 +119,7 @@ wires between blocks keep estimated loads in spice/, and each says so. Each draw
 configuration of its own that runs Magic's and the kit's KLayout DRC, LVS and extraction and
 holds the cell alone to one row. The OTA's and the array's rows are locked. The other four are
 the project's own, with limits from the readout's budgets (design notes, Drawing the switches,
-reference and bias). In the CI run at a5cd451 every one ends in SIGNOFF PASS:
+reference and bias). In the CI run at 152ac0d every one ends in SIGNOFF PASS:
 
 | Configuration | Row | Limit | Worst figure | Bench |
 |---|---|---|---|---|
