@@ -210,13 +210,13 @@ given.
    * - Correlated-pair error of the whole circuit at typical (function_typical)
      - 4 mV
      - 0.59 mV
-     - tt
+     - tt, frame bench light, pixels up to 0.9 nA
      - six cells extracted, RTL
      - CI, 152ac0d
    * - Correlated-pair error of the whole circuit (function)
      - 4 mV
      - 0.74 mV
-     - ff_hot
+     - ff_hot, frame bench light, pixels up to 0.9 nA
      - six cells extracted, RTL
      - CI, 152ac0d
    * - INL after a best-line fit
@@ -270,13 +270,13 @@ given.
    * - Powered-down current, analog supply
      - 1 uA
      - 0.01 uA
-     - tt
+     - tt, asleep from IDLE or INTEGRATE
      - six cells extracted, RTL
      - CI, 152ac0d
    * - Powered-down current, analog supply (stretch row)
      - 2 uA
      - 1.0 uA
-     - ff_hot
+     - ff_hot, asleep from IDLE or INTEGRATE
      - six cells extracted, RTL
      - CI, 152ac0d
    * - Model against the transistors on the held output (model_agreement)
@@ -336,7 +336,7 @@ given.
    * - Powered-down current, analog plus logic (goal)
      - 1 uA
      - 0.21 uA
-     - tt
+     - tt, asleep from IDLE or INTEGRATE
      - six cells extracted, routed sequencer
      - CI, 152ac0d
    * - Switch on-resistance, bottom plate to vref, bottom plate to vg, Cf reset
@@ -381,6 +381,9 @@ given.
      - ss_cold, 0 C
      - extracted layout
      - CI, 152ac0d
+
+The held pair is below Cs/Cf times the swing by the gain error of the inl bench (0.51 % at
+worst), so the pair error grows with the pair.
 
 The noise row is missed in the low range, 276.7 uV at tt, 70 C against 250 uV, and the high
 range gives 179 uV. The figure is an estimate from ``.noise`` in the sample and transfer states
@@ -514,7 +517,9 @@ output is higher (277 against 179 uV at tt, 70 C, in the noise row of the CI run
 to the summed swing it is lower. A scene whose pixels swing by more than 0.2 V needs the high
 range, because the low range saturates at 0.2 V per pixel with all sixteen selected.
 
-Asleep, the analog part draws 0.01 uA at tt (CI run, six cells extracted) and the logic's clock
-stops, after two edges if a reset was released asleep. A sleep inside INTEGRATE keeps the frame. A sleep during a pass aborts the pass, the
-frame is lost, and no sample disturbed by the sleep is flagged valid. start while busy is
-ignored, and start held through a sleep is served after WAKE or RESUME.
+Asleep from IDLE or INTEGRATE, the analog part draws 0.01 uA at tt (CI run, six cells
+extracted) and the logic's clock stops, after two edges if a reset was released asleep. A sleep
+inside INTEGRATE keeps the frame. A sleep during a pass aborts the pass, the frame is lost, and
+the switches stay as the pass left them, which draws more supply current asleep than the
+figures above. No sample disturbed by the sleep is flagged valid. start while busy is ignored,
+and start held through a sleep is served after WAKE or RESUME.

@@ -298,3 +298,8 @@ Faults found in use
      - Blocks wake
      - Gate held open until the reset is through its synchronizer.
      - Logic bench, both release phases.
+   * - The pair-error and asleep figures claimed more than their benches: pairs grow short by
+       the gain error, and a sleep that aborts a pass draws more.
+     - Misleads a reader
+     - Conditions named beside the figures.
+     - README and datasheet, Results.

@@ -38,8 +38,8 @@ on 8 cores (doc/run_times.rst, where `.ci/run`'s table of each bench's CPU time 
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_typical (frame bench) | 4 mV | 0.59 mV | tt |
-| function (frame bench) | 4 mV | 0.74 mV | ff_hot |
+| function_typical (frame bench) | 4 mV | 0.59 mV | tt, frame bench light, pixels up to 0.9 nA |
+| function (frame bench) | 4 mV | 0.74 mV | ff_hot, frame bench light, pixels up to 0.9 nA |
 | inl | 2 mV | 0.52 mV | ff_hot, low range |
 | gain_ratio, 20 mismatch samples a corner | 1.98 to 2.02 | 1.9985 to 2.0014 | every corner |
 | settling | 0.5 mV | 0.21 mV | ff_hot, high range |
@@ -48,8 +48,8 @@ on 8 cores (doc/run_times.rst, where `.ci/run`'s table of each bench's CPU time 
 | wake (earliest and latest release, into WAKE and RESUME, from the asleep operating point) | 1000 ns | 875.46 ns | every corner |
 | phase_margin | 60 deg | 69.1 deg | ss_cold, low range, reset loop |
 | active_power (analog supply) | 1.5 mW | 1.33 mW | tt |
-| sleep_current (analog supply) | 1 uA | 0.01 uA | tt |
-| sleep_current_fast, stretch | 2 uA | 1.0 uA | ff_hot |
+| sleep_current (analog supply) | 1 uA | 0.01 uA | tt, asleep from IDLE or INTEGRATE |
+| sleep_current_fast, stretch | 2 uA | 1.0 uA | ff_hot, asleep from IDLE or INTEGRATE |
 | model_agreement (model bench, both ranges) | 1.2 mV | 0.72 mV | ff_hot (0.51 mV at the best corner) |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | |
 | flow_setup_slack, flow_hold_slack (routed, slow and fast, 5% derate) | 0 ns | 34.2 ns, 0.22 ns | |
@@ -57,6 +57,9 @@ on 8 cores (doc/run_times.rst, where `.ci/run`'s table of each bench's CPU time 
 | flow_active_power, flow_sleep_current, own rows (routed sequencer, typical library) | 0.1 mW, 0.3 uA | 0.057 mW, 0.20 uA | |
 | goals: analog plus logic, active and asleep | 1.5 mW, 1 uA | 1.39 mW, 0.21 uA | tt |
 | switch on-resistance, own rows | 10, 10, 5 kOhm | 5.3, 5.3, 2.4 kOhm | ss_cold, 0 C |
+
+The held pair is below Cs/Cf times the swing by the gain error of the inl bench (0.51 % at
+worst), so the pair error grows with the pair.
 
 The drawn blocks alone, in their own configurations in the same run, end in SIGNOFF PASS with
 DRC, LVS and extraction clean (section Sign-off below). The readout's three planted faults are
