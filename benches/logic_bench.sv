@@ -560,6 +560,16 @@ module logic_bench;
           $sformatf("first transfer ends %0.1f ns after the release", first_transfer_end[0] - release_time));
   endtask
 
+  // The reset pass after such a wake, then the signal pass of the same frame
+  task automatic finish_woken_frame(input int wakes_before, input int reset_before, input real limit);
+    await_done(0, reset_before, 40);
+    check_wake(wakes_before, reset_before, limit);
+    lower_start();
+    clocks(4);
+    signal_pass();
+    clocks(4);
+  endtask
+
   // RESUME with start pending: no pixel reset, at least 3 clocks after the synchronized
   // release, first sample 500 ns or more and first transfer end within 1 us of the release
   task automatic check_resume(input int wakes_before, input int signal_before);
@@ -712,12 +722,7 @@ module logic_bench;
     start = 1'b1;
     #700;
     release_at(90.0);
-    await_done(0, reset_before, 40);
-    check_wake(wakes_before, reset_before, 875.0);
-    lower_start();
-    clocks(4);
-    signal_pass();
-    clocks(4);
+    finish_woken_frame(wakes_before, reset_before, 875.0);
 
     offsets = '{10.0, 62.0, 118.0};
     foreach (offsets[i]) begin
@@ -729,12 +734,7 @@ module logic_bench;
       start      = 1'b1;
       #1000;
       release_at(offsets[i]);
-      await_done(0, reset_before, 40);
-      check_wake(wakes_before, reset_before, 875.0);
-      lower_start();
-      clocks(4);
-      signal_pass();
-      clocks(4);
+      finish_woken_frame(wakes_before, reset_before, 875.0);
     end
 
     begin_scenario("start_a_clock_before_power_down_in_idle");
@@ -1129,12 +1129,7 @@ module logic_bench;
       start = 1'b1;
       #400;
       release_at(phases[i]);
-      await_done(0, reset_before, 40);
-      check_wake(wakes_before, reset_before, 1000.0);
-      lower_start();
-      clocks(4);
-      signal_pass();
-      clocks(4);
+      finish_woken_frame(wakes_before, reset_before, 1000.0);
     end
 
     begin_scenario("end");
