@@ -301,6 +301,12 @@ module logic_bench;
   always @(pixel_reset or sample or transfer or select or range_q or pass or index)
     if (rst_n === 1'b1) check(GATING, power_down !== 1'b1, "outputs moved while power_down was high");
 
+  // Edges of the gated clock with power_down high, which only a reset released asleep may take
+  int gated_edges_asleep = 0;
+
+  always @(posedge dut.gated_clk)
+    if (power_down === 1'b1) gated_edges_asleep++;
+
   // A select change on the edge where sample falls races phi1e in the branches
   always @(negedge sample) sample_fall = $realtime;
 
@@ -617,6 +623,7 @@ module logic_bench;
     int wakes_before, reset_before, signal_before, cut_before;
     real offsets [3];
     real phases [2];
+    int gated_before;
 
     rst_n      = 1'b1;
     power_down = 1'b1;
@@ -1123,11 +1130,17 @@ module logic_bench;
       after_edge(40.0);
       sleep(300.0);
       rst_n = 1'b0;
+      gated_before = gated_edges_asleep;
       #300;
+      check(GATING, gated_edges_asleep == gated_before,
+            $sformatf("%0d gated edges asleep while rst_n was low", gated_edges_asleep - gated_before));
       rst_n = 1'b1;
       #300;
       start = 1'b1;
       #400;
+      check(GATING, gated_edges_asleep == gated_before + 2,
+            $sformatf("%0d gated edges asleep after rst_n rose, the synchronizer's 2 expected",
+                      gated_edges_asleep - gated_before));
       release_at(phases[i]);
       finish_woken_frame(wakes_before, reset_before, 1000.0);
     end
